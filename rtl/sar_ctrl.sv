@@ -42,8 +42,11 @@ module sar_ctrl (
   assign level = {shift_level, 1'b1, 1'b0, binary};
 
   // restore value
+  // The floor of 10 makes both runs restore one state at the ramp's rest
+  // level, where the shifted run's code clamps at 0.
   assign shifted_sum = {1'b0, binary} + (shift ? 11'd10 : 11'd0);
-  assign restored    = shifted_sum[10] ? 10'd1023 : shifted_sum[9:0];
+  assign restored    = shifted_sum[10]       ? 10'd1023 :
+                       shifted_sum[9:0] < 10 ? 10'd10   : shifted_sum[9:0];
 
   // bit decision
   assign bit_index = 4'd15 - cycle;

@@ -24,12 +24,9 @@ xlogic vdd vss clk rst_n cmp shift_en ramp_clk sample track drive
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid
 
 * d_cosim passes no event for an input that keeps its starting value, so a
-* reset held from time zero would never reach the flops. rst_n is forced high
-* for the first 0.5 ns to give the logic a falling edge.
-vstart start 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-brst rst_n_start 0 v = max(v(rst_n), v(start))
-
-ain [clk rst_n_start cmp shift_en ramp_clk] [d_clk d_rst_n d_cmp d_shift_en d_ramp_clk] logic_in
+* reset held from time zero never reaches the flops: the bench must give
+* rst_n a falling edge after time zero.
+ain [clk rst_n cmp shift_en ramp_clk] [d_clk d_rst_n d_cmp d_shift_en d_ramp_clk] logic_in
 
 alogic [d_clk d_rst_n d_cmp d_shift_en d_ramp_clk]
 + [d_sample d_track d_drive

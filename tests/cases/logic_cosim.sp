@@ -6,7 +6,8 @@ sar_ctrl logic in d_cosim with a behavioural comparator
 
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 31.25n 100p 100p 31.15n 62.5n)
-vrst rst_n 0 pwl(0 0 70n 0 70.1n {vdd})
+* reset falls after time zero so d_cosim sees it
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 70n 0 70.1n {vdd})
 vshift shift_en 0 pwl(0 0 2.6u 0 2.6001u {vdd} 6.6u {vdd} 6.6001u 0)
 vramp ramp_clk 0 pwl(0 0 1.2u 0 1.2001u {vdd} 4.2u {vdd} 4.2001u 0)
 
@@ -31,7 +32,7 @@ tran 0.1n 8.2u
 
 * expected code and restored level per frame
 compose code_ref values 300 1020 5 290 1023 0 1010 701
-compose restore_ref values 300 1020 5 300 1023 10 1020 701
+compose restore_ref values 300 1020 10 300 1023 10 1020 701
 let failures = 0
 let half = 0.6
 let vdd_value = 1.2
