@@ -15,6 +15,7 @@ SHIFT_CODES = 10
 RAMP_RUNS = ("a", "b", "a_vin0")
 RAMP_MIN_POINTS = 8
 RAMP_START_NS = (50, 150)
+DECISIONS = 80
 
 
 class FigureError(Exception):
@@ -26,21 +27,24 @@ def designed_code(vin_uv, vref_uv, shift_en=0):
     return max(0, min(1023, code))
 
 
-def _points(text, tag, fields):
-    pattern = re.compile(r"^\s*%s\s+(.*)$" % tag)
-    rows = []
+def _points(text, tag, fields, keyed=False):
+    """Rows of numbers from lines 'tag [key] field value ...'; keyed rows come back by key."""
+    rows = {}
     for line in text.splitlines():
-        match = pattern.match(line)
-        if not match:
+        words = line.split()
+        if not words or words[0] != tag:
             continue
-        words = match.group(1).split()
+        key, words = (words[1], words[2:]) if keyed and len(words) > 1 else (None, words[1:])
         if len(words) != 2 * len(fields) or words[0::2] != list(fields):
             raise FigureError("garbled line: %r" % line)
         try:
-            rows.append([float(word) for word in words[1::2]])
+            numbers = [float(word) for word in words[1::2]]
         except ValueError:
             raise FigureError("garbled number in: %r" % line) from None
-    return rows
+        if not all(math.isfinite(number) for number in numbers):
+            raise FigureError("no number in: %r" % line)
+        rows.setdefault(key, []).append(numbers)
+    return rows if keyed else rows.get(None, [])
 
 
 def shift_figures(text):
@@ -57,7 +61,29 @@ def shift_figures(text):
             "mean_lsb": sum(shifts) / len(shifts)}
 
 
+def comparator_offset(rows):
+    """Input-referred offset that the comparator's own decisions bracket, in uV, and the bracket's width.
+
+    It decides high exactly when the top plate is above the reference plate by more than
+    its offset, so the offset lies between the largest difference decided low and the
+    smallest decided high. A negative width means that the decisions overlap.
+    """
+    if len(rows) != DECISIONS:
+        raise FigureError("%d comparator decisions, expected %d" % (len(rows), DECISIONS))
+    if any(high not in (0, 1) for _, high in rows):
+        raise FigureError("a decision is neither 0 nor 1")
+    low = [dv_uv for dv_uv, high in rows if not high]
+    high = [dv_uv for dv_uv, high in rows if high]
+    if not low or not high:
+        raise FigureError("the comparator decided one way only")
+    return (max(low) + min(high)) / 2, min(high) - max(low)
+
+
 def convert_figures(text, vref_uv):
+    failed = [line.strip() for line in text.splitlines() if line.startswith("convert_failed")]
+    if failed:
+        raise FigureError("measure failed: %s" % failed[0])
+    offset_uv, width_uv = comparator_offset(_points(text, "convert_decision", ("dv_uv", "cmp")))
     rows = _points(text, "convert_point", ("vin_uv", "code"))
     by_input = {}
     for vin_uv, code in rows:
@@ -80,33 +106,16 @@ def convert_figures(text, vref_uv):
     slope = (code_high - code_low) / (high - low)
     inner_err = max(abs(code - (code_low + slope * (vin - low)))
                     for vin in inputs[1:-1] for code in by_input[vin])
-    return {"abs_err_lsb": abs_err, "inner_err_lsb": inner_err}
-
-
-def _ramp_lines(text, tag, fields):
-    rows = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        if len(words) != 2 + 2 * len(fields) or words[2::2] != list(fields):
-            raise FigureError("garbled line: %r" % line)
-        try:
-            numbers = [float(word) for word in words[3::2]]
-        except ValueError:
-            raise FigureError("garbled number in: %r" % line) from None
-        if not all(math.isfinite(number) for number in numbers):
-            raise FigureError("no number in: %r" % line)
-        rows.setdefault(words[1], []).append(numbers)
-    return rows
+    return {"abs_err_lsb": abs_err, "inner_err_lsb": inner_err,
+            "offset_mv": offset_uv / 1000, "offset_width_uv": width_uv}
 
 
 def ramp_figures(text, vref):
     failed = [line.strip() for line in text.splitlines() if line.startswith("ramp_failed")]
     if failed:
         raise FigureError("measure failed: %s" % failed[0])
-    runs = _ramp_lines(text, "ramp_run", ("vin", "release_us", "v_50ns", "v_150ns", "top"))
-    points = _ramp_lines(text, "ramp_point", ("frame", "t_us", "v"))
+    runs = _points(text, "ramp_run", ("vin", "release_us", "v_50ns", "v_150ns", "top"), keyed=True)
+    points = _points(text, "ramp_point", ("frame", "t_us", "v"), keyed=True)
     if sorted(runs) != sorted(RAMP_RUNS) or any(len(rows) != 1 for rows in runs.values()):
         raise FigureError("expected one ramp_run line for each of %s, got %s" % (list(RAMP_RUNS), sorted(runs)))
     if sorted(points) != sorted(RAMP_RUNS):
@@ -114,7 +123,7 @@ def ramp_figures(text, vref):
     vin = {name: rows[0][0] for name, rows in runs.items()}
     if vin["a"] != vin["b"] or vin["a"] == vin["a_vin0"]:
         raise FigureError("phases a and b need one input and a_vin0 another, got %s" % vin)
-    lsb = vref / 1024
+    lsb = vref / UNITS
 
     # ramp level at the release, on the line through its levels 50 and 150 ns later
     early, late = RAMP_START_NS
@@ -144,7 +153,7 @@ def ramp_figures(text, vref):
         chord = v_left + (v_right - v_left) * (t_mid - t_left) / (t_right - t_left)
         differences.append(abs(v_mid - chord))
 
-    leak_rows = _ramp_lines(text, "ramp_leak", ("frame", "t_us", "leak_uv")).get("a_vin0", [])
+    leak_rows = _points(text, "ramp_leak", ("frame", "t_us", "leak_uv"), keyed=True).get("a_vin0", [])
     on_ramp = {round(t_us, 4) for t_us, _ in ramps["a"]}
     leaks = [abs(leak_uv) * 1e-6 for _, t_us, leak_uv in leak_rows if round(t_us, 4) in on_ramp]
     if len(leaks) != len(on_ramp):
@@ -157,15 +166,40 @@ def ramp_figures(text, vref):
             "vin_leak_lsb": max(leaks) / lsb}
 
 
+def _reference_uv(text):
+    reference = _points(text, "convert_reference", ("vref_uv",))
+    if len(reference) != 1:
+        raise FigureError("expected one convert_reference line, got %d" % len(reference))
+    return round(reference[0][0])
+
+
+def convert_table(text):
+    """The codes of each input beside the designed code, as a small text table."""
+    vref_uv = _reference_uv(text)
+    by_input = {}
+    for vin_uv, code in _points(text, "convert_point", ("vin_uv", "code")):
+        by_input.setdefault(int(vin_uv), []).append(int(code))
+    if not by_input:
+        raise FigureError("no convert_point line in the log")
+    lines = ["%10s  %-12s %s" % ("vin (uV)", "codes", "designed")]
+    for vin_uv in sorted(by_input):
+        codes = " ".join(str(code) for code in by_input[vin_uv])
+        lines.append("%10d  %-12s %d" % (vin_uv, codes, designed_code(vin_uv, vref_uv)))
+    return "\n".join(lines)
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("convert", "shift", "ramp"):
-        print("usage: figures.py convert|shift|ramp  (reads $SIGNOFF_DIR/run.log)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("convert", "shift", "ramp", "table"):
+        print("usage: figures.py convert|shift|ramp|table  (reads $SIGNOFF_DIR/run.log)", file=sys.stderr)
         return 2
     log = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
         with open(log) as handle:
             text = handle.read()
-        if argv[1] == "shift":
+        if argv[1] == "table":
+            print(convert_table(text))
+            figures = convert_figures(text, _reference_uv(text))
+        elif argv[1] == "shift":
             figures = shift_figures(text)
         elif argv[1] == "ramp":
             figures = ramp_figures(text, float(os.environ["SIGNOFF_VREF"]))

@@ -11,11 +11,20 @@ VREF_UV = 800000
 INPUTS_UV = [40000, 280000, 520000, 760000]
 
 
-def convert_log(codes):
-    lines = []
+def decision_log(offset_uv=500.0, below=-30.0, above=50.0):
+    """80 decisions spread over +-2 mV, the two nearest the offset at below and above it."""
+    spread = [offset_uv - 2000 + 4000 * k / 77 for k in range(78)]
+    spread = [dv for dv in spread if abs(dv - offset_uv) > 60] + [offset_uv + below, offset_uv + above]
+    spread += [offset_uv + 1000 + k for k in range(80 - len(spread))]
+    return "\n".join("convert_decision dv_uv %.6g cmp %d" % (dv, dv > offset_uv) for dv in spread)
+
+
+def convert_log(codes, decisions=None):
+    lines = ["convert_reference vref_uv %d" % VREF_UV]
     for vin, pair in zip(INPUTS_UV, codes):
         for code in pair:
             lines.append("convert_point vin_uv %d code %d" % (vin, code))
+    lines.append(decision_log() if decisions is None else decisions)
     return "\n".join(lines)
 
 
@@ -38,7 +47,8 @@ def test_designed_transfer_in_integers():
 def test_convert_known_answer():
     codes = [(designed(v), designed(v)) for v in INPUTS_UV]
     result = figures.convert_figures(convert_log(codes), VREF_UV)
-    assert result == {"abs_err_lsb": 0, "inner_err_lsb": pytest.approx(0.3, abs=0.05)}
+    assert result["abs_err_lsb"] == 0
+    assert result["inner_err_lsb"] == pytest.approx(0.3, abs=0.05)
 
 
 def test_convert_worst_in_both_orders():
@@ -75,6 +85,55 @@ def test_convert_gain_error_stays_off_the_line():
 def test_convert_refuses_missing_or_garbled(text):
     with pytest.raises(figures.FigureError):
         figures.convert_figures(text, VREF_UV)
+
+
+GOOD_CODES = [(43, 43), (353, 353), (662, 662), (972, 972)]
+
+
+@pytest.mark.parametrize("offset_uv", [1500.0, -1500.0, 0.0])
+def test_comparator_offset_known_answer_and_sign(offset_uv):
+    result = figures.convert_figures(convert_log(GOOD_CODES, decision_log(offset_uv)), VREF_UV)
+    assert result["offset_mv"] == pytest.approx(offset_uv / 1000 + 0.01, abs=1e-6)
+    assert result["offset_width_uv"] == pytest.approx(80, abs=1e-6)
+
+
+def test_comparator_offset_bracket_in_both_orders():
+    for below, above in ((-10.0, 70.0), (-70.0, 10.0)):
+        result = figures.convert_figures(convert_log(GOOD_CODES, decision_log(0.0, below, above)), VREF_UV)
+        assert result["offset_mv"] == pytest.approx((below + above) / 2000, abs=1e-6)
+
+
+def test_comparator_offset_overlap_is_negative_width():
+    lines = decision_log(0.0).replace("dv_uv 50 cmp 1", "dv_uv -40 cmp 1")
+    assert figures.convert_figures(convert_log(GOOD_CODES, lines), VREF_UV)["offset_width_uv"] == pytest.approx(-10)
+
+
+@pytest.mark.parametrize("decisions", [
+    "",
+    "\n".join(decision_log().splitlines()[:79]),
+    decision_log() + "\nconvert_decision dv_uv 3 cmp 1",
+    decision_log().replace("cmp 1", "cmp 2", 1),
+    decision_log().replace("cmp 1", "cmp 0"),
+    decision_log().replace("dv_uv", "dv_mv", 1),
+    decision_log().replace("cmp 0", "cmp nan", 1),
+])
+def test_comparator_offset_refuses_missing_or_garbled(decisions):
+    with pytest.raises(figures.FigureError):
+        figures.convert_figures(convert_log(GOOD_CODES, decisions), VREF_UV)
+
+
+def test_convert_refuses_a_failed_measure():
+    with pytest.raises(figures.FigureError):
+        figures.convert_figures(convert_log(GOOD_CODES) + "\nconvert_failed frame 4 valid", VREF_UV)
+
+
+def test_convert_table():
+    table = figures.convert_table(convert_log([(44, 43), (353, 353), (662, 662), (972, 971)]))
+    rows = [line.split() for line in table.splitlines()[1:]]
+    assert rows[0] == ["40000", "44", "43", "43"]
+    assert rows[3] == ["760000", "972", "971", "972"]
+    with pytest.raises(figures.FigureError):
+        figures.convert_table("convert_point vin_uv 40000 code 43")
 
 
 def test_shift_known_answer():
@@ -122,7 +181,7 @@ def test_command_fails_without_log(tmp_path):
 RAMP_SLOPE = 0.048
 RAMP_RELEASE = {"a": 3.32, "b": 3.82, "a_vin0": 3.32}
 RAMP_VIN = {"a": 0.8, "b": 0.8, "a_vin0": 0.0}
-RAMP_LSB = 0.8 / 1024
+RAMP_LSB = 0.8 / 1032
 
 
 def ramp_log(shift=None, curve=0.0, starts=None, tops=None, vin=None, release=None, leak_uv=None, frames=24):
@@ -160,7 +219,7 @@ def test_ramp_phase_known_answer():
     result = figures.ramp_figures(ramp_log(shift=raised), 0.8)
     assert result["phase_diff_lsb"] == pytest.approx(0.0002 / RAMP_LSB, abs=0.003)
     lowered = {("b", frame): -0.0002 for frame in range(1, 25)}
-    assert figures.ramp_figures(ramp_log(shift=lowered), 0.8)["phase_diff_lsb"] == pytest.approx(0.256, abs=0.003)
+    assert figures.ramp_figures(ramp_log(shift=lowered), 0.8)["phase_diff_lsb"] == pytest.approx(0.258, abs=0.003)
 
 
 def test_ramp_phase_curvature_against_chord():
@@ -172,7 +231,7 @@ def test_ramp_phase_worst_in_both_orders():
     early_high = {("a", 6): 0.0005, ("b", 15): -0.0002}
     late_high = {("a", 6): -0.0002, ("b", 15): 0.0005}
     for shift in (early_high, late_high):
-        assert figures.ramp_figures(ramp_log(shift=shift), 0.8)["phase_diff_lsb"] == pytest.approx(0.64, abs=0.003)
+        assert figures.ramp_figures(ramp_log(shift=shift), 0.8)["phase_diff_lsb"] == pytest.approx(0.645, abs=0.003)
 
 
 def test_ramp_phase_ignores_samples_above_full_scale():
@@ -193,7 +252,7 @@ def test_ramp_floor_below_ground_keeps_its_sign():
 
 
 def test_ramp_vin_leak_on_the_ramp_only():
-    result = figures.ramp_figures(ramp_log(leak_uv={2: 500.0, 9: -78.125, 12: 10.0}), 0.8)
+    result = figures.ramp_figures(ramp_log(leak_uv={2: 500.0, 9: -77.5194, 12: 10.0}), 0.8)
     assert result["vin_leak_lsb"] == pytest.approx(0.1, abs=1e-4)
 
 
@@ -227,4 +286,4 @@ def test_ramp_command(tmp_path):
     (tmp_path / "run.log").write_text(ramp_log(shift={("a", 8): 0.0002}))
     run = subprocess.run([sys.executable, script, "ramp"], env=env, capture_output=True, text=True)
     assert run.returncode == 0
-    assert "phase_diff_lsb = 0.256" in run.stdout
+    assert "phase_diff_lsb = 0.258" in run.stdout

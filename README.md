@@ -79,6 +79,6 @@ CPU time of one run on one thread: convert 150 s at tt, decision 50 s for each t
 
 The project needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice 45 with its d_cosim code model, xschem, Icarus Verilog, Yosys, Python 3 with pytest, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-- `make run` is the main job: it builds the netlists, the logic's Icarus image and its gate netlist, then converts the DC test inputs with the whole circuit at typical and prints each code (`convert_point` lines in the run log) with the figures against the designed transfer.
+- `make run` is the main job: it builds the netlists, the logic's Icarus image and its gate netlist, converts the DC test inputs with the whole circuit at typical, and prints a table of each input with its codes and the designed code, followed by the figures. `signoff sim` also judges model_agreement, whose model is not built yet, so its status is printed but not taken; the table fails when the run left no codes or a garbled log.
 - `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest. `.ci/run` installs what it uses and calls it.
 - `make ramp-pair` is the whole-circuit ramp pair, outside CI. It runs the converter on its own ramp through a restart and eight conversions, once with shift_en low and once high, at reltol 1e-5, and prints the largest difference between the two runs' sampled ramp voltages.
