@@ -2,15 +2,16 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := sampler cdac dacdrv comparator ramp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all netlists logic gates run test signoff pytest ramp-pair clean
+.PHONY: all netlists logic gates layout run test signoff pytest ramp-pair clean
 
-all: netlists logic gates
+all: netlists logic gates layout
 
 netlists: $(NETLISTS)
 
@@ -18,6 +19,13 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
+	@test -s $@
+
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: layout/cdac.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/cdac.log
 	@test -s $@
 
 logic: build/rtl/sar_ctrl.vvp

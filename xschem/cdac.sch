@@ -62,47 +62,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Cbs[9:0] model=cap_cmim w=2.0e-6 l=2.
 C {lab_pin.sym} 0 770 0 0 {name=l25 lab=vtop}
 C {lab_pin.sym} 0 830 0 0 {name=l26 lab=vbs}
 T {10 shift units, to vref with shift_en} 40 840 0 0 0.2 0.2 {}
-C {capa.sym} 300 800 0 0 {name=Cwb9 value=307.2f m=1}
-C {lab_pin.sym} 300 770 0 0 {name=l27 lab=vb9}
-C {lab_pin.sym} 300 830 0 0 {name=l28 lab=vss}
-T {estimated wire load, 0.6 fF a unit} 340 840 0 0 0.2 0.2 {}
-C {capa.sym} 600 800 0 0 {name=Cwb8 value=153.6f m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l29 lab=vb8}
-C {lab_pin.sym} 600 830 0 0 {name=l30 lab=vss}
-C {capa.sym} 900 800 0 0 {name=Cwb7 value=76.8f m=1}
-C {lab_pin.sym} 900 770 0 0 {name=l31 lab=vb7}
-C {lab_pin.sym} 900 830 0 0 {name=l32 lab=vss}
-C {capa.sym} 1200 800 0 0 {name=Cwb6 value=38.4f m=1}
-C {lab_pin.sym} 1200 770 0 0 {name=l33 lab=vb6}
-C {lab_pin.sym} 1200 830 0 0 {name=l34 lab=vss}
-C {capa.sym} 1500 800 0 0 {name=Cwb5 value=19.2f m=1}
-C {lab_pin.sym} 1500 770 0 0 {name=l35 lab=vb5}
-C {lab_pin.sym} 1500 830 0 0 {name=l36 lab=vss}
-C {capa.sym} 0 1200 0 0 {name=Cwb4 value=9.6f m=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l37 lab=vb4}
-C {lab_pin.sym} 0 1230 0 0 {name=l38 lab=vss}
-C {capa.sym} 300 1200 0 0 {name=Cwb3 value=4.8f m=1}
-C {lab_pin.sym} 300 1170 0 0 {name=l39 lab=vb3}
-C {lab_pin.sym} 300 1230 0 0 {name=l40 lab=vss}
-C {capa.sym} 600 1200 0 0 {name=Cwb2 value=2.4f m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l41 lab=vb2}
-C {lab_pin.sym} 600 1230 0 0 {name=l42 lab=vss}
-C {capa.sym} 900 1200 0 0 {name=Cwb1 value=1.2f m=1}
-C {lab_pin.sym} 900 1170 0 0 {name=l43 lab=vb1}
-C {lab_pin.sym} 900 1230 0 0 {name=l44 lab=vss}
-C {capa.sym} 1200 1200 0 0 {name=Cwb0 value=0.6f m=1}
-C {lab_pin.sym} 1200 1170 0 0 {name=l45 lab=vb0}
-C {lab_pin.sym} 1200 1230 0 0 {name=l46 lab=vss}
-C {capa.sym} 1500 1200 0 0 {name=Cwbt value=0.6f m=1}
-C {lab_pin.sym} 1500 1170 0 0 {name=l47 lab=vbt}
-C {lab_pin.sym} 1500 1230 0 0 {name=l48 lab=vss}
-C {capa.sym} 0 1600 0 0 {name=Cwbo value=4.8f m=1}
-C {lab_pin.sym} 0 1570 0 0 {name=l49 lab=vbo}
-C {lab_pin.sym} 0 1630 0 0 {name=l50 lab=vss}
-C {capa.sym} 300 1600 0 0 {name=Cwbs value=6.0f m=1}
-C {lab_pin.sym} 300 1570 0 0 {name=l51 lab=vbs}
-C {lab_pin.sym} 300 1630 0 0 {name=l52 lab=vss}
-C {capa.sym} 600 1600 0 0 {name=Cwtop value=150f m=1}
-C {lab_pin.sym} 600 1570 0 0 {name=l53 lab=vtop}
-C {lab_pin.sym} 600 1630 0 0 {name=l54 lab=vss}
-T {estimated top plate wiring, 2.3 % of C_I} 640 1640 0 0 0.2 0.2 {}
