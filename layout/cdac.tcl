@@ -12,8 +12,19 @@ set rows 32
 set line_pitch 0.42
 
 proc rect {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
+}
+
+# a rectangle given about a centre
+proc around {layer x y left bottom right top} {
+    rect $layer [expr {$x + $left}] [expr {$y + $bottom}] [expr {$x + $right}] [expr {$y + $top}]
+}
+
+proc pin {name layer x y} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    port make
 }
 
 proc put {column row group} {
@@ -113,35 +124,33 @@ set bottom [expr {$bus_top - 0.8 * [llength $groups] - 0.7}]
 set ceiling [expr {$rows * $pitch_y + 3.5}]
 rect m4 $left $bottom $right $ceiling
 
-# unit: plate on metal5 with its via to metal4 below the MIM, top plate contact
+# unit: plate on metal5, extended below the MIM for its via to metal4 (0.81 um from the MIM)
 proc unit {x y} {
-    rect mimcap [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
-    rect m5 [expr {$x - 1.6}] [expr {$y - 2.4}] [expr {$x + 1.6}] [expr {$y + 1.6}]
+    around mimcap $x $y -1 -1 1 1
+    around m5 $x $y -1.6 -2.4 1.6 1.6
+    around via4 $x $y -0.1 -2.02 0.1 -1.82
 }
 
-# active unit: a hole in the shield for its via stack, the top plate mesh to mid-gap
+# active unit: its via stack through a hole in the shield, a stub to its group's line,
+# and the top plate mesh out to mid-gap on every side
 foreach key [array names place] {
     lassign [split $key ,] column row
     set x [expr {$column * $pitch_x}]
     set y [expr {$row * $pitch_y}]
-    box [format %.3fum [expr {$x - 0.42}]] [format %.3fum [expr {$y - 2.34}]] \
+    box values [format %.3fum [expr {$x - 0.42}]] [format %.3fum [expr {$y - 2.34}]] \
         [format %.3fum [expr {$x + 0.42}]] [format %.3fum [expr {$y - 1.5}]]
     erase m4
-}
-foreach key [array names place] {
-    lassign [split $key ,] column row
-    set x [expr {$column * $pitch_x}]
-    set y [expr {$row * $pitch_y}]
     unit $x $y
-    rect mimcc [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    rect m6 [expr {$x - $pitch_x / 2}] [expr {$y - 0.82}] [expr {$x + $pitch_x / 2}] [expr {$y + 0.82}]
-    rect m6 [expr {$x - 0.82}] [expr {$y - $pitch_y / 2}] [expr {$x + 0.82}] [expr {$y + $pitch_y / 2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 2.12}] [expr {$x + 0.2}] [expr {$y - 1.72}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 2.02}] [expr {$x + 0.1}] [expr {$y - 1.82}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 2.02}] [expr {$x + 0.1}] [expr {$y - 1.82}]
+    around mimcc $x $y -0.8 -0.8 0.8 0.8
+    around m6 $x $y [expr {-$pitch_x / 2}] -0.82 [expr {$pitch_x / 2}] 0.82
+    around m6 $x $y -0.82 [expr {-$pitch_y / 2}] 0.82 [expr {$pitch_y / 2}]
+
+    around m4 $x $y -0.2 -2.12 0.2 -1.72
+    around via3 $x $y -0.1 -2.02 0.1 -1.82
+
     set line $line_x($column,$place($key))
     rect m3 [expr {min($x, $line) - 0.35}] [expr {$y - 2.04}] [expr {max($x, $line) + 0.35}] [expr {$y - 1.8}]
-    rect via2 [expr {$line - 0.1}] [expr {$y - 2.02}] [expr {$line + 0.1}] [expr {$y - 1.82}]
+    around via2 $line $y -0.1 -2.02 0.1 -1.82
 }
 
 # dummy: both plates on vss; the top plate contact is pushed away from the units and taken
@@ -152,23 +161,22 @@ foreach key [array names dummy] {
     set x [expr {$column * $pitch_x}]
     set y [expr {$row * $pitch_y}]
     unit $x $y
-    rect via4 [expr {$x - 0.1}] [expr {$y - 2.02}] [expr {$x + 0.1}] [expr {$y - 1.82}]
 
     set pad_x [expr {$x + 0.68 * $outward_x}]
     set pad_y [expr {$y + 0.68 * $outward_y}]
     set contact_x [expr {$x + 0.43 * $outward_x}]
     set contact_y [expr {$y + 0.43 * $outward_y}]
-    rect mimcc [expr {$contact_x - 0.57}] [expr {$contact_y - 0.57}] [expr {$contact_x + 0.57}] [expr {$contact_y + 0.57}]
-    rect m6 [expr {$pad_x - 0.82}] [expr {$pad_y - 0.82}] [expr {$pad_x + 0.82}] [expr {$pad_y + 0.82}]
+    around mimcc $contact_x $contact_y -0.57 -0.57 0.57 0.57
+    around m6 $pad_x $pad_y -0.82 -0.82 0.82 0.82
 
     if {$outward_y != 0} {
         set via [expr {$y + 2.43 * $outward_y}]
-        rect via5 [expr {$pad_x - 0.31}] [expr {$via - 0.31}] [expr {$pad_x + 0.31}] [expr {$via + 0.31}]
+        around via5 $pad_x $via -0.31 -0.31 0.31 0.31
         rect m5 [expr {$pad_x - 0.5}] [expr {min($y, $via - 0.31)}] [expr {$pad_x + 0.5}] [expr {max($y, $via + 0.31)}]
         rect m6 [expr {$pad_x - 0.82}] [expr {min($pad_y, $via - 0.63)}] [expr {$pad_x + 0.82}] [expr {max($pad_y, $via + 0.63)}]
     } else {
         set via [expr {$x + 2.43 * $outward_x}]
-        rect via5 [expr {$via - 0.31}] [expr {$pad_y - 0.31}] [expr {$via + 0.31}] [expr {$pad_y + 0.31}]
+        around via5 $via $pad_y -0.31 -0.31 0.31 0.31
         rect m5 [expr {min($x, $via - 0.31)}] [expr {$pad_y - 0.5}] [expr {max($x, $via + 0.31)}] [expr {$pad_y + 0.5}]
         rect m6 [expr {min($pad_x, $via - 0.63)}] [expr {$pad_y - 0.82}] [expr {max($pad_x, $via + 0.63)}] [expr {$pad_y + 0.82}]
     }
@@ -184,26 +192,17 @@ foreach group $groups {
         set x $line_x($key)
         lappend xs $x
         rect m2 [expr {$x - 0.1}] [expr {$bus_y - 0.2}] [expr {$x + 0.1}] [expr {$top($column,$group) * $pitch_y - 1.72}]
-        rect via2 [expr {$x - 0.1}] [expr {$bus_y - 0.1}] [expr {$x + 0.1}] [expr {$bus_y + 0.1}]
+        around via2 $x $bus_y -0.1 -0.1 0.1 0.1
     }
     set start [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
     rect m3 $start [expr {$bus_y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$bus_y + 0.2}]
-    box [format %.3fum [expr {$start + 0.1}]] [format %.3fum $bus_y] [format %.3fum [expr {$start + 0.1}]] [format %.3fum $bus_y]
-    label $group c metal3
-    port make
+    pin $group metal3 [expr {$start + 0.1}] $bus_y
     incr index
 }
 
 # top plate and shield ports
-set x [expr {16 * $pitch_x + 1.5}]
-set y [expr {15 * $pitch_y}]
-box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-label vtop c metal6
-port make
-box [format %.3fum [expr {$left + 0.5}]] [format %.3fum [expr {$bottom + 0.5}]] \
-    [format %.3fum [expr {$left + 0.5}]] [format %.3fum [expr {$bottom + 0.5}]]
-label vss c metal4
-port make
+pin vtop metal6 [expr {16 * $pitch_x + 1.5}] [expr {15 * $pitch_y}]
+pin vss metal4 [expr {$left + 0.5}] [expr {$bottom + 0.5}]
 
 file mkdir build/layout
 gds write build/layout/cdac.gds
