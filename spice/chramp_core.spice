@@ -20,4 +20,22 @@ cwramp vramp vss 50f
 cwnbias nbias vss 20f
 cwcmp cmp vss 5f
 
+* the array's own wiring is in its extraction; these are its buses on to the drivers and the
+* sampler (about 100 um of Metal3 each) and its top plate on to the comparator and the
+* top-plate switch (about 150 um of TopMetal1)
+cwvb9 vb9 vss 7f
+cwvb8 vb8 vss 7f
+cwvb7 vb7 vss 7f
+cwvb6 vb6 vss 7f
+cwvb5 vb5 vss 7f
+cwvb4 vb4 vss 7f
+cwvb3 vb3 vss 7f
+cwvb2 vb2 vss 7f
+cwvb1 vb1 vss 7f
+cwvb0 vb0 vss 7f
+cwvbt vbt vss 7f
+cwvbo vbo vss 7f
+cwvbs vbs vss 7f
+cwvtop vtop vss 13f
+
 .ends chramp_core
