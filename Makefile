@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all netlists logic gates layout run test signoff pytest ramp-pair clean
+.PHONY: all netlists logic gates layout layout-png run test signoff pytest ramp-pair clean
 
 all: netlists logic gates layout
 
@@ -27,6 +27,10 @@ build/layout/cdac.gds: layout/cdac.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/cdac.log
 	@test -s $@
+
+# outside CI: the README's picture of the array, through KLayout's Python module
+layout-png: build/layout/cdac.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/cdac_layout.png
 
 logic: build/rtl/sar_ctrl.vvp
 
