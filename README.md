@@ -26,7 +26,7 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 ## Results
 
-Every figure is from the schematic, as no block is drawn yet. "CI" is the `signoff run` of `make test` on a clean clone on 2026-12-22, and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on the same day. Worst corner first where a row runs at several.
+The figures of the weights bench are from the extracted unit array, and every other figure is from the schematic, from before the array was drawn. "CI" is the `signoff run` of `make test` on a clean clone on 2026-12-22, and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on the same day. Worst corner first where a row runs at several.
 
 | figure | limit | corner | result | run | source |
 |---|---|---|---|---|---|
@@ -41,10 +41,30 @@ Every figure is from the schematic, as no block is drawn yet. "CI" is the `signo
 | ramp.phase_diff_lsb (project row) | at most 0.1 LSB | tt, ff_hot, ss_cold | 0.37, 0.25, 0.20 LSB, not met | CI, ramp | schematic |
 | ramp_pair.max_diff_uv (no row) | none | tt | 329 uV (0.42 LSB) | sim, ramp_pair | schematic |
 | track_charge.charge_fc (no row) | none | tt | 8.5 fC at 0.7 V | sim, track_charge | schematic |
+| weights.dnl_lsb (array_dnl, cdac.toml) | at most 0.6 LSB | tt (5 samples) | 0.213 LSB worst, 0.046 least | signoff run signoff/cdac.toml, 2026-12-22 | extracted array |
+| weights.dnl_lsb, sim with 5 samples | at most 0.6 LSB | ff_hot, ss_cold | 0.215, 0.213 LSB | sim, weights | extracted array |
+| weights.inl_lsb (no row) | none | tt (5 samples) | 0.134 LSB worst | sim, weights | extracted array |
 
 The rows of the model, the estimator, the logic's bench and its flow are not built, and they stand in signoff/pending with ramp_phase. CI prints that list after `signoff run`, whose verdict is SIGNOFF OPEN.
 
-CPU time of one run on one thread: convert 150 s at tt, decision 50 s for each temperature at ss_cold, shift 124 s at ff_hot, ramp 305 s at tt, supply 1240 s at tt, track_charge 38 s at tt, ramp_block 3 s at tt, and the ramp pair 1222 s at tt (two runs side by side, 636 s of wall time). The whole of CI on a clean clone took 25 minutes of wall time and 61 minutes of CPU time on 8 cores on 2026-12-22, most of it the supply bench.
+CPU time of one run on one thread: convert 150 s at tt, decision 50 s for each temperature at ss_cold, shift 124 s at ff_hot, ramp 305 s at tt, supply 1240 s at tt, track_charge 38 s at tt, ramp_block 3 s at tt, weights 5 s at tt, and the ramp pair 1222 s at tt (two runs side by side, 636 s of wall time). The whole of CI on a clean clone took 25 minutes of wall time and 61 minutes of CPU time on 8 cores on 2026-12-22, most of it the supply bench. The array's own checks took 0.5 s to draw, 1.4 s to extract, 14 s for DRC and 1.4 s for LVS.
+
+## Unit array
+
+![unit array](doc/cdac_layout.png)
+
+The array is drawn by layout/cdac.tcl (`make layout` writes build/layout/cdac.gds). Its 1042 units of cap_cmim 2 x 2 um stand on a pitch of 4.0 by 4.3 um in 33 columns and 32 rows, inside a ring of 134 dummy units whose plates are both on vss. The block is 143 by 161 um. Every group is placed point-symmetrically about the array centre, and the single units of bit 0 and the termination sit beside the centre. Whole columns hold bits 9, 8 and 6, the seven middle columns hold the smaller groups, and the edge columns hold the large groups in proportion to their weights, so that the units beside the ring (which couple less to the top plate) are shared in proportion too. Each unit's plate drops through a hole in a vss shield on Metal4 to a stub on Metal3 and its group's line on Metal2 in its column. The lines join one bus per group on Metal3 below the array, where the ports are. The top plate is a TopMetal1 mesh over the array, which sees the buses only through the shield.
+
+Figures of the extraction (capacitance only, `signoff extract`, 2026-12-22):
+
+| figure | value |
+|---|---|
+| vtop to vss and substrate | 187 fF, 2.9 % of C_I |
+| top plate to a unit's own plate besides the MIM | 0.5615 fF for bits 9 to 4, 0.565 fF for the smaller groups |
+| bottom-plate net to vss and substrate | 2.0 to 2.1 fF a unit for bits 9 to 6, 2.3 for bit 5, 3.3 for bit 4, 2.1 to 3.0 for the groups of 10 units or fewer |
+| nominal weights (weights bench, tt, no mismatch) | bit 9 511.989, bit 8 256.004 units, DNL 0.021 LSB |
+
+The wiring from the buses to the drivers and the sampler, and from the top plate to the comparator, is an estimate in spice/chramp_core.spice until those blocks are drawn.
 
 ## Pins
 
@@ -73,7 +93,8 @@ CPU time of one run on one thread: convert 150 s at tt, decision 50 s for each t
 | benches/ | ngspice decks, the figure script and the ramp pair's command |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, cases/, fixtures/, faults/ |
-| doc/ | design review, design notes |
+| layout/ | cdac.tcl (Magic script of the unit array), plot.py (its picture) |
+| doc/ | design review, design notes, picture of the array |
 
 ## Use
 
@@ -81,4 +102,5 @@ The project needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice 45 with its d_co
 
 - `make run` is the main job: it builds the netlists, the logic's Icarus image and its gate netlist, then converts the DC test inputs with the whole circuit at typical and prints each code (`convert_point` lines in the run log) with the figures against the designed transfer.
 - `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest. `.ci/run` installs what it uses and calls it.
+- `make layout` draws the unit array, and `make layout-png` renews its picture through KLayout.
 - `make ramp-pair` is the whole-circuit ramp pair, outside CI. It runs the converter on its own ramp through a restart and eight conversions, once with shift_en low and once high, at reltol 1e-5, and prints the largest difference between the two runs' sampled ramp voltages.
