@@ -1,5 +1,5 @@
-# unit array of the DAC: 1042 units of cap_cmim 2 x 2 um, common centroid, in a ring of dummies
-# run from the project root; writes build/layout/cdac.gds
+# unit array of the DAC, common centroid, in a ring of dummies
+# run from the project root, writes build/layout/cdac.gds
 
 drc off
 snap internal
@@ -33,7 +33,7 @@ proc put {column row group} {
     set place([expr {$columns - 1 - $column}],[expr {$rows - 1 - $row}]) $group
 }
 
-# placement: every unit and its mirror through the array centre, column 16 between rows 15 and 16
+# placement, each unit with its mirror through the centre (column 16, between rows 15 and 16)
 set outer {9 8 9 9 8 9 6 9 8 9 9 8 9}
 for {set column 0} {$column < 13} {incr column} {
     for {set row 0} {$row < $rows} {incr row} {
@@ -47,6 +47,7 @@ set edge {9 8 9 5 9 8 9 7 9 8 9 6 9 8 9 4 9 8 9 6 9 8 9 7 9 8 9 5 9 8 9 9}
 for {set row 0} {$row < $rows} {incr row} {
     put 0 $row vb[lindex $edge $row]
 }
+# bit 9 takes the places that the edge column took from the other groups
 foreach {column row} {1 2 1 6 1 10 1 14 1 17 1 21 1 25 1 29 6 8 6 23} {
     put $column $row vb9
 }
@@ -75,6 +76,7 @@ foreach row $from_centre group [concat {vbs vbs} [lrepeat 7 vb4] vb9 [lrepeat 14
     put 15 $row $group
 }
 
+# group sizes of the schematic
 foreach {group units} {vb9 512 vb8 256 vb7 128 vb6 64 vb5 32 vb4 16 vb3 8 vb2 4 vb1 2 vb0 1 vbt 1 vbo 8 vbs 10} {
     set placed [llength [lsearch -all [array get place] $group]]
     if {$placed != $units} {error "$group has $placed units, not $units"}
@@ -153,8 +155,8 @@ foreach key [array names place] {
     around via2 $line $y -0.1 -2.02 0.1 -1.82
 }
 
-# dummy: both plates on vss; the top plate contact is pushed away from the units and taken
-# down to the dummy's own plate outside the MIM (1.117 um from the contact, Magic's rule)
+# dummy, both plates on vss. Its top plate contact is pushed away from the units, and it is
+# taken down to the dummy's own plate outside the MIM, 1.117 um from the contact (Magic's rule).
 foreach key [array names dummy] {
     lassign [split $key ,] column row
     lassign $dummy($key) outward_x outward_y
