@@ -31,3 +31,15 @@ Ramp samples depend on the release phase (open)
    The ramp bench (schematic, 2026-12-22) releases the ramp at two phases 0.5 us apart and compares the samples at equal time since release. They differ by 0.34 LSB at tt, 0.36 LSB at ss_cold and 0.29 LSB at ff_hot, against the project row of 0.1 LSB. The difference is nearly constant along the ramp, which is the sawtooth that a fixed loss of about 12 fC from the ramp at every track produces. The loss does not come from the drivers, because it stays when the array keeps its samples.
 
    Attempt 1. At track-off the bootstrap pull-down Mb grounded the capacitor's bottom plate while the boosted gate was still high, so Ms dragged vs towards ground with the ramp switch still closed. Mb now has a series device on a copy of enb delayed by two long-channel inverters, so the plate is grounded only after the gate has fallen, and turn-on is unchanged. The track_charge bench (bottom plates held at the ramp level) fell from 4.9, 13.0 and 20.2 fC to 0.9, 3.9 and 8.5 fC at 0.1, 0.4 and 0.7 V. In the CI run of 2026-12-22 the ramp bench gave 0.20 LSB at ss_cold and 0.25 LSB at ff_hot, but 0.37 LSB at tt, up from 0.34. The charge that the ramp loses therefore also takes another path, which is not yet found. The row stands in signoff/pending.
+
+Supply bench too slow for CI
+   The supply bench ran 1240 to 1431 s of CPU at tt, most of CI's wall time. The kit's standard cells (278 cells of PSP transistors) cost about 18 times the analog core per simulated microsecond, and the bench simulated 4.2 us. It now releases reset before the first clock edge, starts the plates, the sampler's inner nodes and the SR latch from the levels that reset and a track leave, runs 2.41 us at reltol 1e-3 and averages from c6 of the first frame. Frame 1 alone draws 2 uA less, because its drivers step at c5 from the reset code, but a window of two whole frames that starts anywhere from c6 to c15 of frame 1 agrees with frames 2 and 3 within 0.05 uA. Hand-run decks at tt gave 88.29 uA at reltol 1e-3 against 89.02 uA at 1e-4 for the same frames. `signoff sim signoff/chramp.toml supply --corner tt` (schematic, 2026-12-22) gave 88.5 uA in 383 s of CPU. A largest step of 5 or 10 ns stopped with 'timestep too small' on ramp_rst, whose flop is held in reset while the clock runs, so the step stays at 2 ns. KLU failed the operating point on the PSP noise nodes and is not used.
+
+Convert bench's operating point through the transient fallback
+   The logic's outputs are low at the operating point, so the plate switches, the input switches and the drivers are all open. The top plate, the reference plate, every bottom-plate net, the sampler's inner nodes vs and vm, and the SR latch then have no DC path and settle only through leakage, and at some corners gmin stepping failed. The deck now starts each of them from a defined level with .ic (plates at VCM, bottom plates and vs at ground, the latch decided), as the reset and the first track leave them.
+
+Edge units of the drawn array couple less to the top plate
+   With whole bit-9 columns at the left and right edges of the array, bit 9 had 0.5599 fF a unit of extra top-plate coupling against 0.5650 fF inside, so it was 0.38 LSB light, a systematic DNL of about 0.25 LSB (weights bench, extracted, tt). A unit beside a dummy misses the lateral coupling from a neighbour's top plate. The edge columns now hold the large groups in proportion to their weights, as the rows next to the ring already did, and bits 9 to 4 agree within 0.0003 fF a unit.
+
+LVS lost 1029 units of the drawn array
+   The hole in the vss shield was cut after each unit's Via4 was painted, so erasing Metal4 took the via's Metal4 with it. The script now cuts the hole before it draws the unit.
