@@ -24,8 +24,8 @@ Codes read as zero
 First conversion after an input step low by 57 LSB at ss_cold
    In the CI run the first of each pair of conversions at ss_cold missed by up to 62 LSB, while the second was within 4 LSB. A debug run of the convert deck at ss_cold showed the cause. At the start of a track the bottom plates move from the last code to the new input, and the top plate takes that step (0.18 V for a 30 % step). The top-plate switch to VCM was a 1 um NMOS with a 2 um PMOS, and at 1.08 V and 0 C with VCM at 0.4 V only the NMOS conducts, with about 0.13 V of overdrive. It settled with a time constant near 100 ns, so 37 mV were left when sample fell. The top-plate switch is now 8 um with a 16 um PMOS, and the reference-plate switch is scaled with it (2.4 um and 4.8 um) so that both plates still get the same injection step.
 
-Shifted run's ramp 0.3 mV high after its first conversion (open)
-   The ramp pair (`make ramp-pair`, schematic, tt, 2026-12-22) samples the ramp eight times after a restart, once with shift_en low and once high. The first sample, 75 ns after the restart, differs by 5 uV between the runs. Every later sample is 0.29 to 0.33 mV (0.37 to 0.42 LSB) higher in the shifted run, and the difference does not grow, so one charge step reaches the ramp during the first conversion. The first sample is below code 0 in both runs, where the restore puts 10 binary units on VREF in the shifted run but none in the other. That is a likely cause, but it is not yet shown. A constant step between the runs should move the estimated shift rather than the INL. That is to be shown in the model, which is not written yet.
+Shifted run's ramp 0.3 mV high after its first conversion
+   The ramp pair (`make ramp-pair`, schematic, tt, 2026-12-22) samples the ramp eight times after a restart, once with shift_en low and once high. Every sample after the first was 0.29 to 0.33 mV (0.37 to 0.42 LSB) higher in the shifted run. The first sample lies below code 0 in both runs, and the restore min(D + 10 shift_en, 1023) put 10 binary units on VREF in the shifted run but none in the other, so the next track drew 10 units' charge more from the ramp. Both runs now restore max(min(D + 10 shift_en, 1023), 10). The ramp pair run again (schematic, tt, 2026-12-22, 1317 s of CPU) gives the two runs within 0.2 uV at the first three samples. From the fourth sample on, the shifted run is 26 to 31 uV (0.035 to 0.04 LSB) lower and the difference stays constant. That is the size of one unit's residue reaching the ramp when the shifted run restores one code off, the case that the model must carry for a shift that is not exactly 10 code widths.
 
 Ramp samples depend on the release phase (open)
    The ramp bench (schematic, 2026-12-22) releases the ramp at two phases 0.5 us apart and compares the samples at equal time since release. They differ by 0.34 LSB at tt, 0.36 LSB at ss_cold and 0.29 LSB at ff_hot, against the project row of 0.1 LSB. The difference is nearly constant along the ramp, which is the sawtooth that a fixed loss of about 12 fC from the ramp at every track produces. The loss does not come from the drivers, because it stays when the array keeps its samples.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any design work, and a second reading of the plan added cases C1 to C4. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Rows marked "not yet covered" have no test in the project yet and stand in signoff/pending.
+The plan was reviewed by reading and hand calculation before any design work, a second reading of the plan added cases C1 to C4, and a reading of the revised plan against the built circuit added findings D1 to D5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Rows marked "not yet covered" have no test in the project yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed by reading and hand calculation before any design work, an
    * - R1
      - Run-dependent charge on the bottom-plate nets: in the shifted run the ramp charged the excess net capacitance to VREF, and an overlap of input switches and drivers added charge of opposite sign.
      - serious
-     - After the last decision the array is restored (shift units to ground, binary units to min(D + 10 shift_en, 1023)). The input switches open at c4 falling and the drivers take their levels at c5 rising.
+     - After the last decision the array is restored (shift units to ground, binary units to max(min(D + 10 shift_en, 1023), 10)). The input switches open at c4 falling and the drivers take their levels at c5 rising.
      - Restore and drive timing in rtl/sar_ctrl.sv, run in the convert bench in CI and in tests/cases/logic_cosim.sp by hand (not in CI). The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) shows the two runs' samples 0.29 to 0.33 mV apart after the first conversion, a finding still open in doc/design_notes.rst. The logic bench and selftest are not yet covered.
    * - R2
      - The shift's constancy had no budget beyond the top-plate spread.
