@@ -27,11 +27,11 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=t[2:0]}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=bb[2:0]}
 T {0.49 pF: gate reaches vs + 1.15 V over 20 fF} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mc[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=mcs[2:0]}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=g[2:0]}
 C {lab_pin.sym} 320 30 0 0 {name=l5 lab=t[2:0]}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=t[2:0]}
-T {recharge in hold, nwell rides on t} 340 40 0 0 0.2 0.2 {}
+T {recharge in hold, with mc2; nwell rides on t} 340 40 0 0 0.2 0.2 {}
 T {bottom plate to ground in hold, with mb2} 640 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mb[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l7 lab=bb[2:0]}
@@ -50,19 +50,19 @@ C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=x[2:0]}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=g[2:0]}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=t[2:0]}
 T {passes t to the gate} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mx[2:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mx[2:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=x[2:0]}
-C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=g[2:0]}
+C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=enb[2:0]}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=bb[2:0]}
-C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
-T {holds x at vs, so mp sees a full vdd} 1540 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
+T {with mi a transmission gate: holds x at vs, so mp sees a full vdd, and lets go of x as the track ends (an nmos on g kept feeding bb from mxp)} 1540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mi[2:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l23 lab=x[2:0]}
 C {lab_pin.sym} -20 400 0 0 {name=l24 lab=en[2:0]}
 C {lab_pin.sym} 20 430 0 0 {name=l25 lab=bb[2:0]}
 C {lab_pin.sym} 20 400 0 0 {name=l26 lab=vss}
 T {starts the boost} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=Mxp[2:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=Mxp[2:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l28 lab=en[2:0]}
 C {lab_pin.sym} 320 430 0 0 {name=l29 lab=x[2:0]}
@@ -76,7 +76,7 @@ T {cascode: pull-down drain kept under vdd} 640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=Mg[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l35 lab=gc[2:0]}
 C {lab_pin.sym} 880 400 0 0 {name=l36 lab=enb[2:0]}
-C {lab_pin.sym} 920 430 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 920 430 0 0 {name=l37 lab=gs[2:0]}
 C {lab_pin.sym} 920 400 0 0 {name=l38 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Mswb9 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l39 lab=vb9}
@@ -257,12 +257,12 @@ C {lab_pin.sym} 20 3200 0 0 {name=l304 lab=vss}
 T {grounds bb only after the delayed enb: the boosted gate falls first, so ms never drags vs low} 40 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3200 0 0 {name=Mdp1[2:0] l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3170 0 0 {name=l305 lab=vdd}
-C {lab_pin.sym} 280 3200 0 0 {name=l306 lab=enb[2:0]}
+C {lab_pin.sym} 280 3200 0 0 {name=l306 lab=gd[2:0]}
 C {lab_pin.sym} 320 3230 0 0 {name=l307 lab=enbh[2:0]}
 C {lab_pin.sym} 320 3200 0 0 {name=l308 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=Mdn1[2:0] l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3170 0 0 {name=l309 lab=enbh[2:0]}
-C {lab_pin.sym} 580 3200 0 0 {name=l310 lab=enb[2:0]}
+C {lab_pin.sym} 580 3200 0 0 {name=l310 lab=gd[2:0]}
 C {lab_pin.sym} 620 3230 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 620 3200 0 0 {name=l312 lab=vss}
 T {long channels delay the plate ground past the gate fall} 340 3240 0 0 0.2 0.2 {}
@@ -276,3 +276,26 @@ C {lab_pin.sym} 1220 3170 0 0 {name=l317 lab=enbd[2:0]}
 C {lab_pin.sym} 1180 3200 0 0 {name=l318 lab=enbh[2:0]}
 C {lab_pin.sym} 1220 3230 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 1220 3200 0 0 {name=l320 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3200 0 0 {name=Mc2[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3170 0 0 {name=l321 lab=vdd}
+C {lab_pin.sym} 1480 3200 0 0 {name=l322 lab=enbh[2:0]}
+C {lab_pin.sym} 1520 3230 0 0 {name=l323 lab=mcs[2:0]}
+C {lab_pin.sym} 1520 3200 0 0 {name=l324 lab=t[2:0]}
+T {recharges t only after the delayed en falls: mc alone turned on while ms still joined bb to vs, and the top plate's fall dragged vs down} 1540 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=Mg3[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 0 {name=l325 lab=gs[2:0]}
+C {lab_pin.sym} -20 3600 0 0 {name=l326 lab=gd[2:0]}
+C {lab_pin.sym} 20 3630 0 0 {name=l327 lab=vss}
+C {lab_pin.sym} 20 3600 0 0 {name=l328 lab=vss}
+T {gate pull-down waits for gd, so mxp has turned mp off and the gate falls alone} 40 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=Mdp0[2:0] l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3570 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 280 3600 0 0 {name=l330 lab=en[2:0]}
+C {lab_pin.sym} 320 3630 0 0 {name=l331 lab=gd[2:0]}
+C {lab_pin.sym} 320 3600 0 0 {name=l332 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=Mdn0[2:0] l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3570 0 0 {name=l333 lab=gd[2:0]}
+C {lab_pin.sym} 580 3600 0 0 {name=l334 lab=en[2:0]}
+C {lab_pin.sym} 620 3630 0 0 {name=l335 lab=vss}
+C {lab_pin.sym} 620 3600 0 0 {name=l336 lab=vss}
+T {turn-off order: x high, gate low (gd), top plate recharged (enbh), bottom plate grounded (enbd)} 340 3640 0 0 0.2 0.2 {}
