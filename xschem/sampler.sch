@@ -67,12 +67,12 @@ C {lab_pin.sym} 320 370 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l28 lab=en[2:0]}
 C {lab_pin.sym} 320 430 0 0 {name=l29 lab=x[2:0]}
 C {lab_pin.sym} 320 400 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Mgc[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Mgc[2:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l31 lab=g[2:0]}
 C {lab_pin.sym} 580 400 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 620 430 0 0 {name=l33 lab=gc[2:0]}
 C {lab_pin.sym} 620 400 0 0 {name=l34 lab=vss}
-T {cascode: pull-down drain kept under vdd} 640 440 0 0 0.2 0.2 {}
+T {cascode: pull-down drain kept under vdd; wide against a narrow mg3, so gc stays near vdd - vt while the gate falls from vs + vdd} 640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=Mg[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l35 lab=gc[2:0]}
 C {lab_pin.sym} 880 400 0 0 {name=l36 lab=enb[2:0]}
@@ -282,12 +282,12 @@ C {lab_pin.sym} 1480 3200 0 0 {name=l322 lab=enbh[2:0]}
 C {lab_pin.sym} 1520 3230 0 0 {name=l323 lab=mcs[2:0]}
 C {lab_pin.sym} 1520 3200 0 0 {name=l324 lab=t[2:0]}
 T {recharges t only after the delayed en falls: mc alone turned on while ms still joined bb to vs, and the top plate's fall dragged vs down} 1540 3240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=Mg3[2:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=Mg3[2:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 0 {name=l325 lab=gs[2:0]}
 C {lab_pin.sym} -20 3600 0 0 {name=l326 lab=gd[2:0]}
 C {lab_pin.sym} 20 3630 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 20 3600 0 0 {name=l328 lab=vss}
-T {gate pull-down waits for gd, so mxp has turned mp off and the gate falls alone} 40 3640 0 0 0.2 0.2 {}
+T {gate pull-down waits for gd, so mxp has turned mp off before the gate falls} 40 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=Mdp0[2:0] l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3570 0 0 {name=l329 lab=vdd}
 C {lab_pin.sym} 280 3600 0 0 {name=l330 lab=en[2:0]}
@@ -299,3 +299,13 @@ C {lab_pin.sym} 580 3600 0 0 {name=l334 lab=en[2:0]}
 C {lab_pin.sym} 620 3630 0 0 {name=l335 lab=vss}
 C {lab_pin.sym} 620 3600 0 0 {name=l336 lab=vss}
 T {turn-off order: x high, gate low (gd), top plate recharged (enbh), bottom plate grounded (enbd)} 340 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 4000 0 0 {name=Cgd[2:0] model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 3970 0 0 {name=l349 lab=gd[2:0]}
+C {lab_pin.sym} 900 4030 0 0 {name=l350 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1200 4000 0 0 {name=Cenbh[2:0] model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3970 0 0 {name=l351 lab=enbh[2:0]}
+C {lab_pin.sym} 1200 4030 0 0 {name=l352 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 4000 0 0 {name=Cenbd[2:0] model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 3970 0 0 {name=l353 lab=enbd[2:0]}
+C {lab_pin.sym} 1500 4030 0 0 {name=l354 lab=vss}
+T {25 fF on each delay node: the long inverters' input edges overshot these nodes by 0.45 V, past 1.65 V on the next gate} 1240 4040 0 0 0.2 0.2 {}
