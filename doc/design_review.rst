@@ -45,8 +45,8 @@ The plan was reviewed by reading and hand calculation before any design work, a 
    * - R7
      - Over-range stress on the boosted gate and the top plate.
      - moderate
-     - Cascoded gate pull-downs in the sampler.
-     - Not yet covered (pending stress_bench).
+     - Cascoded gate pull-downs in the sampler, with the cascode wide and the pull-down narrow so that the cascode's drain never outruns the boosted gate, and loaded delay nodes so that the long-channel inverters' edges do not overshoot.
+     - Stress bench (benches/stress.sp with benches/stress.py, project row stress at ff_hot): full scale, 50 mV over range and the ramp's peak at VDD - 0.1 V in self-test, largest |Vgs|, |Vgd|, |Vds| of every MOS and voltage across every cap_cmim of the sampler, drivers, plate switches and array. See signoff/pending for its figure. The gate-to-bulk voltage of the boosted switches is printed apart as bulk_v.
    * - R8
      - Noise and samples per code against the estimator row.
      - moderate

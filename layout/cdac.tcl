@@ -118,13 +118,22 @@ for {set column 0} {$column < $columns} {incr column} {
     }
 }
 
-# vss shield on metal4 under the whole array and the buses
+# vss frame on metal4 under the dummy ring only. The active units have no shield below
+# them, because a plate's capacitance to a fixed node joins the ramp's charge at every
+# track through the restored code, and only a small one stays near enough to proportional.
 set left [expr {-$pitch_x - 3.5}]
 set right [expr {$columns * $pitch_x + 3.5}]
 set bus_top -8.5
-set bottom [expr {$bus_top - 0.8 * [llength $groups] - 0.7}]
+set bottom [expr {-$pitch_y - 2.7}]
 set ceiling [expr {$rows * $pitch_y + 3.5}]
-rect m4 $left $bottom $right $ceiling
+set inner_left -2.0
+set inner_right [expr {($columns - 1) * $pitch_x + 2.0}]
+set inner_bottom -3.0
+set inner_top [expr {($rows - 1) * $pitch_y + 0.2}]
+rect m4 $left $bottom $inner_left $ceiling
+rect m4 $inner_right $bottom $right $ceiling
+rect m4 $left $bottom $right $inner_bottom
+rect m4 $left $inner_top $right $ceiling
 
 # unit: plate on metal5, extended below the MIM for its via to metal4 (0.81 um from the MIM)
 proc unit {x y} {
@@ -163,6 +172,15 @@ foreach key [array names dummy] {
     set x [expr {$column * $pitch_x}]
     set y [expr {$row * $pitch_y}]
     unit $x $y
+
+    # dummies in the notches of the first and last rows reach the frame on metal4
+    if {$x > $inner_left && $x < $inner_right} {
+        if {$row == 0} {
+            rect m4 [expr {$x - 0.3}] $inner_bottom [expr {$x + 0.3}] [expr {$y - 1.62}]
+        } elseif {$row == $rows - 1} {
+            rect m4 [expr {$x - 0.3}] [expr {$y - 2.22}] [expr {$x + 0.3}] $inner_top
+        }
+    }
 
     set pad_x [expr {$x + 0.68 * $outward_x}]
     set pad_y [expr {$y + 0.68 * $outward_y}]
