@@ -43,3 +43,21 @@ Edge units of the drawn array couple less to the top plate
 
 LVS lost 1029 units of the drawn array
    The hole in the vss shield was cut after each unit's Via4 was painted, so erasing Metal4 took the via's Metal4 with it. The script now cuts the hole before it draws the unit.
+
+Track charge bench counted only the ramp source
+   The first track_charge bench held the bottom plates at the ramp level through 10 Ohm and integrated only the ramp source's current, so the charge that the plate sources gave went uncounted (3.9 fC from the ramp and 15.0 fC from the plates at 0.4 V, tt). The bench now runs the sampler with the array, the drivers and the comparator's inputs, restores the array to each level's own code, and splits the charge into the boosted gates' share during the track, the refill of vs after it floated, and the restore's unit.
+
+Sampler island collapse drags vs
+   At turn-off Mp stays on whenever vs is above about 0.5 V, because its gate can only reach VDD. The bootstrap capacitor's top plate, the boosted gate and the bottom plate then fall together while Ms is still on, and vs is pulled down by up to 0.4 V at the ramp's peak, which the ramp refills at the next track. Giving Ms its own early pull-down (attempt 3 of ramp_phase) cut the drag but added device stress and gate charge, and it was reverted. A fix needs Ms turned off first by a pull-down that is itself kept within 1.65 V.
+
+Sampler pumped charge into vs
+   In the first version of attempt 2, with the gate pull-down delayed, the NMOS Mx (gate on the boosted node) fed VDD through Mxp into vs, and the track gave -57 fC. Mx is now a PMOS on enb beside Mi, a transmission gate.
+
+Gate pull-down cascode over 1.65 V
+   When the gate pull-down fired, its cascode's source fell before the boosted gate, so Mgc saw 1.92 V from drain to source at the ramp's peak (stress bench, ff_hot). A 2 um cascode over a 0.3 um pull-down keeps it under 1.65 V. The slower gate fall costs track charge.
+
+Delay-chain overshoot
+   The long-channel inverters that delay the bootstrap plate's grounding let their input edges overshoot their outputs by about 0.45 V, so Mdp and Mdn saw about 1.8 V. A 25 fF cap_cmim on each delay node holds them under 1.65 V.
+
+Drawn array's plate capacitance to fixed nodes
+   The first drawing had a vss shield on Metal4 under every unit. Its extraction gave each bottom-plate net 2.0 to 3.3 fF a unit to ground, against the 0.6 fF estimated, and not in proportion to the weights (bit 4, with one unit at the edge of the array and a line down the whole column, had 3.3 fF a unit). At every self-test track that capacitance swings from the restored code to vs, so its part that is not in proportion to the weights takes a charge from the ramp that follows the previous code's bits. The ramp bench at tt with that array gave ramp.phase_diff_lsb of 3.3 LSB, against 0.39 LSB with the schematic's proportional estimates. The shield now covers only the dummy ring, so the plates see the substrate and the other groups' lines, which are bottom-plate nets whose charge does not reach the ramp. The capacitance to ground fell to 0.35 to 0.5 fF a unit for the binary groups, 474 fF in all against 2150 fF, and the largest step of that code pattern between adjacent codes fell from 37 fC to 16 fC (at code 511, from bit 9's 0.48 fF a unit against 0.42 fF for the rest). The remaining steps are not balanced yet.
