@@ -64,7 +64,7 @@ foreach row {8 23} {
 set place(16,15) vb0
 set place(16,16) vbt
 set step 1
-foreach group {vb1 vb2 vb2 vb3 vb3 vb3 vb3 vbs vbs vbs vbo vbo vbo vbo} {
+foreach group {vb1 vb2 vb2 vb3 vb3 vbs vbs vbs vbs vbs vbo vbo vbo vbo} {
     put 16 [expr {15 - $step}] $group
     incr step
 }
@@ -72,7 +72,7 @@ set from_centre {}
 for {set step 0} {$step < 15} {incr step} {
     lappend from_centre [expr {15 - $step}] [expr {16 + $step}]
 }
-foreach row $from_centre group [concat {vbs vbs} [lrepeat 7 vb4] vb9 [lrepeat 14 vb5] {vb9 vb9} [lrepeat 4 vb7]] {
+foreach row $from_centre group [concat {vb3 vb3} [lrepeat 7 vb4] vb9 [lrepeat 14 vb5] {vb9 vb9} [lrepeat 4 vb7]] {
     put 15 $row $group
 }
 
