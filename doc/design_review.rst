@@ -75,8 +75,8 @@ The plan was reviewed by reading and hand calculation before any design work, a 
    * - C2
      - The bootstrap charge taken at each track breaks the interleaved ramps into a sawtooth.
      - serious
-     - The case holds. The track_charge bench (schematic, tt, 2026-12-22) gave 4.9 fC at 0.1 V, 13.0 fC at 0.4 V and 20.2 fC at 0.7 V a track, up to 1.3 LSB of the 20 pF ramp a sample. Grounding the bootstrap plate only after the boosted gate has fallen cut this to 0.9, 3.9 and 8.5 fC. The ramp bench still shows a loss of about 12 fC a track (see ramp_phase). The rest is to be carried into the model and fitted in the estimator.
-     - track_charge bench (no row) and the ramp bench (row ramp_phase, pending). The model and estimator parts are not yet covered (pending bootstrap_charge).
+     - The case holds. Attempt 1 grounded the bootstrap plate only after the boosted gate had fallen. Attempt 2 ordered the turn-off (gate released, gate low, top plate recharged, bottom plate grounded last) and attempt 3 gave Ms its own early pull-down, which added stress and was reverted. The stress fixes then slowed the gate's fall again. What remains is carried into the model and fitted by the estimator.
+     - track_charge bench (no row), which now runs the sampler with the array, the drivers and the comparator's inputs and splits the charge by path, and the ramp bench (row ramp_phase, pending with its three attempts). Its figures at each corner stand in signoff/pending (bootstrap_charge) and in the README. The model and estimator parts are not yet covered.
    * - C3
      - A slope change of 0.01 % between the two runs gives 1.3 LSB of INL error.
      - serious
@@ -87,3 +87,28 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - serious
      - Two vin switches in series with the midpoint clamped to ground in self-test.
      - Ramp bench. It runs with vin at 0.8 V and at 0 V and prints the largest sample difference, vin_leak_lsb, which was 0.0005 LSB at tt, 0.0003 LSB at ss_cold and 0.0023 LSB at ff_hot in the CI run of 2026-12-22 (schematic).
+   * - D1
+     - At the ramp's rest level the shifted run's code clamps at 0, so its restore left 10 units on VREF that the other run did not, and its ramps started 0.3 to 0.6 LSB high.
+     - serious
+     - Both runs restore max(min(D + 10 shift_en, 1023), 10).
+     - rtl/sar_ctrl.sv; tests/cases/logic_cosim.sp (run by hand, not in CI) checks the restore of codes 5 and 0 at 10. The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) gives the two runs within 0.2 uV at the first three samples after a restart, against 329 uV before. The logic bench's comparison of the restored states for inputs from 0 to 20 LSB is not yet covered.
+   * - D2
+     - The restore is one code off unless the shift is exactly 10 code widths, so the shifted ramp drifts from the other.
+     - serious
+     - The model runs both runs with the RTL's own restore, and a case with a shift of 10.05 LSB must hold selftest.
+     - Not yet covered (pending model). The ramp pair after the D1 fix shows the shifted run 26 to 31 uV lower from the fourth sample on, the size of one unit's residue.
+   * - D3
+     - CI time with mismatch, extraction and the model.
+     - serious
+     - The supply bench runs under 8 CPU-minutes. The layout fault is caught by lvs, which reruns no simulation.
+     - The README records each bench's CPU time and the whole run's. The model's parameter runs are not yet built.
+   * - D4
+     - Histograms miss phases at 32 samples per code.
+     - moderate
+     - Each histogram holds exactly one whole cycle of q ramps, q odd, with a ramp period of (23 + p/q) us.
+     - Not yet covered (pending selftest).
+   * - D5
+     - A layout patch cannot stand for the circuit fault that must move a model figure, and one MSB unit moved stays inside LVS's 1 % tolerance.
+     - moderate
+     - The layout slip moves a unit of a group of 64 units or fewer. The model fault is a schematic slip.
+     - Layout fault unit_on_neighbour_bus in signoff/cdac.toml, a unit of bit 4 on the bit-5 line, caught by lvs (16 against 15 units, 32 against 33). The model fault is not yet covered (pending fault_model).
