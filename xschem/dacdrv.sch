@@ -222,38 +222,18 @@ C {lab_pin.sym} 320 2370 0 0 {name=l149 lab=vbs}
 C {lab_pin.sym} 280 2400 0 0 {name=l150 lab=sg}
 C {lab_pin.sym} 320 2430 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 320 2400 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MPsm l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2370 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 580 2400 0 0 {name=l154 lab=sample}
-C {lab_pin.sym} 620 2430 0 0 {name=l155 lab=sampleb}
-C {lab_pin.sym} 620 2400 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=MNsm l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2370 0 0 {name=l157 lab=sampleb}
-C {lab_pin.sym} 880 2400 0 0 {name=l158 lab=sample}
-C {lab_pin.sym} 920 2430 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 920 2400 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNtop l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNtop l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l161 lab=vtop}
 C {lab_pin.sym} 1180 2400 0 0 {name=l162 lab=sample}
 C {lab_pin.sym} 1220 2430 0 0 {name=l163 lab=vcm}
 C {lab_pin.sym} 1220 2400 0 0 {name=l164 lab=vss}
-T {top plate to vcm: only the nmos conducts at ss_cold, where 1 um left 37 mV of a 0.18 V step} 1240 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2400 0 0 {name=MPtop l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2370 0 0 {name=l165 lab=vcm}
-C {lab_pin.sym} 1480 2400 0 0 {name=l166 lab=sampleb}
-C {lab_pin.sym} 1520 2430 0 0 {name=l167 lab=vtop}
-C {lab_pin.sym} 1520 2400 0 0 {name=l168 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNref l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {top plate to vcm, nmos alone: a pmos's gate at vdd saw 1.68 V to the top plate at the ramp's peak, and at vcm 0.4 V it barely conducts} 1240 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNref l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=l169 lab=vrp}
 C {lab_pin.sym} -20 2800 0 0 {name=l170 lab=sample}
 C {lab_pin.sym} 20 2830 0 0 {name=l171 lab=vcm}
 C {lab_pin.sym} 20 2800 0 0 {name=l172 lab=vss}
 T {0.3 of the top switch, as 2 pF is of 6.9 pF: equal injection step} 40 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2800 0 0 {name=MPref l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 2770 0 0 {name=l173 lab=vcm}
-C {lab_pin.sym} 280 2800 0 0 {name=l174 lab=sampleb}
-C {lab_pin.sym} 320 2830 0 0 {name=l175 lab=vrp}
-C {lab_pin.sym} 320 2800 0 0 {name=l176 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 600 2800 0 0 {name=Cref model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2770 0 0 {name=l177 lab=vrp}
 C {lab_pin.sym} 600 2830 0 0 {name=l178 lab=vss}
