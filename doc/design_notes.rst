@@ -61,3 +61,9 @@ Delay-chain overshoot
 
 Drawn array's plate capacitance to fixed nodes
    The first drawing had a vss shield on Metal4 under every unit. Its extraction gave each bottom-plate net 2.0 to 3.3 fF a unit to ground, against the 0.6 fF estimated, and not in proportion to the weights (bit 4, with one unit at the edge of the array and a line down the whole column, had 3.3 fF a unit). At every self-test track that capacitance swings from the restored code to vs, so its part that is not in proportion to the weights takes a charge from the ramp that follows the previous code's bits. The ramp bench at tt with that array gave ramp.phase_diff_lsb of 3.3 LSB, against 0.39 LSB with the schematic's proportional estimates. The shield now covers only the dummy ring, so the plates see the substrate and the other groups' lines, which are bottom-plate nets whose charge does not reach the ramp. The capacitance to ground fell to 0.35 to 0.5 fF a unit for the binary groups, 474 fF in all against 2150 fF, and the largest step of that code pattern between adjacent codes fell from 37 fC to 16 fC (at code 511, from bit 9's 0.48 fF a unit against 0.42 fF for the rest). The remaining steps are not balanced yet.
+
+Top-plate PMOS over 1.65 V
+   At the MSB trial of a sample at the ramp's peak the top plate falls to about -0.34 V, while the top-plate switch's PMOS had its gate at VDD, so it saw 1.66 to 1.68 V from gate to drain (stress bench, ff_hot). At VCM = 0.4 V that PMOS barely conducts anyway, so the top-plate and reference-plate switches are now NMOS alone, 16 and 4.8 um (twice the NMOS they had). `signoff sim` at ss_cold then gave convert abs_err 1 LSB and inner_err 0.5 LSB, and shift spread 0.0002 LSB and mean 10.03 LSB (schematic blocks, extracted array, 2026-12-22).
+
+Ramp phase figure with the drawn array
+   With the drawn array in place the ramp bench gave ramp.phase_diff_lsb of 3.3 LSB at tt, against 0.39 LSB with the schematic array and its weight-proportional wire loads. The two release phases' ramps drift apart sample by sample, because each track's loss follows the bits of the previous code wherever a bottom-plate net's capacitance to fixed nodes is not in proportion to its weight. Two layout changes cut the array's own part: a vss frame under the dummy ring in place of a shield under every unit (3.3 to 2.9 LSB) and the shift units' line moved beside the offset group's line, away from bit 4's, whose 37 fF of coupling to the grounded shift line was the largest term (2.9 to 2.5 LSB). Without the estimated 7 fF bus loads outside the array the figure is 1.9 LSB (all at tt, 2026-12-22). What remains is carried by the model, which reads every net's capacitance from the netlist, and it stands in signoff/pending (array_pattern_charge).
