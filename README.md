@@ -53,16 +53,16 @@ CPU time of one run on one thread: convert 150 s at tt, decision 50 s for each t
 
 ![unit array](doc/cdac_layout.png)
 
-The array is drawn by layout/cdac.tcl (`make layout` writes build/layout/cdac.gds). Its 1042 units of cap_cmim 2 x 2 um stand on a pitch of 4.0 by 4.3 um in 33 columns and 32 rows, inside a ring of 134 dummy units whose plates are both on vss. The block is 143 by 161 um. Every group is placed point-symmetrically about the array centre, and the single units of bit 0 and the termination sit beside the centre. Whole columns hold bits 9, 8 and 6, the seven middle columns hold the smaller groups, and the edge columns hold the large groups in proportion to their weights, so that the units beside the ring (which couple less to the top plate) are shared in proportion too. Each unit's plate drops through a hole in a vss shield on Metal4 to a stub on Metal3 and its group's line on Metal2 in its column. The lines join one bus per group on Metal3 below the array, where the ports are. The top plate is a TopMetal1 mesh over the array, which sees the buses only through the shield.
+The array is drawn by layout/cdac.tcl (`make layout` writes build/layout/cdac.gds). Its 1042 units of cap_cmim 2 x 2 um stand on a pitch of 4.0 by 4.3 um in 33 columns and 32 rows, inside a ring of 134 dummy units whose plates are both on vss. The block is 143 by 160 um. Every group is placed point-symmetrically about the array centre, and the single units of bit 0 and the termination sit beside the centre. Whole columns hold bits 9, 8 and 6, the seven middle columns hold the smaller groups, and the edge columns hold the large groups in proportion to their weights, so that the units beside the ring (which couple less to the top plate) are shared in proportion too. The shift units sit in the centre column, where the only line beside theirs is the offset group's. Each unit's plate drops through a via stack to a stub on Metal3 and its group's line on Metal2 in its column. The lines join one bus per group on Metal3 below the array, where the ports are, and a vss frame on Metal4 under the dummy ring lies between the top plate and the buses. The top plate is a TopMetal1 mesh over the array. No shield lies under the active units, because each bottom-plate net's capacitance to fixed nodes reaches the self-test ramp at every track (see the design notes).
 
 Figures of the extraction (capacitance only, `signoff extract`, 2026-12-22):
 
 | figure | value |
 |---|---|
-| vtop to vss and substrate | 187 fF, 2.9 % of C_I |
-| top plate to a unit's own plate besides the MIM | 0.5615 fF for bits 9 to 4, 0.565 fF for the smaller groups |
-| bottom-plate net to vss and substrate | 2.0 to 2.1 fF a unit for bits 9 to 6, 2.3 for bit 5, 3.3 for bit 4, 2.1 to 3.0 for the groups of 10 units or fewer |
-| nominal weights (weights bench, tt, no mismatch) | bit 9 511.989, bit 8 256.004 units, DNL 0.021 LSB |
+| vtop to vss and substrate | 80 fF, 1.2 % of C_I |
+| top plate to a unit's own plate besides the MIM | 0.567 to 0.569 fF for bits 9 to 5, 0.57 to 0.59 fF for the smaller groups |
+| bottom-plate net to vss and substrate | 0.41 to 0.50 fF a unit for bits 9 to 5 (247 fF for bit 9), 1.0 for bit 4, 0.36 to 0.91 for the groups of 10 units or fewer, 474 fF in all |
+| largest coupling of a switched net to the grounded shift net | 5.7 fF (bit 5); the offset group's 29 fF moves with VREF alone |
 
 The wiring from the buses to the drivers and the sampler, and from the top plate to the comparator, is an estimate in spice/chramp_core.spice until those blocks are drawn.
 
