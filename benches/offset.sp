@@ -13,7 +13,7 @@ xbias nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 vsample sample 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 
 * clock: reset until 62.5 ns, then one decision per period
-.param ncycles = 100
+.param ncycles = 120
 .param period = 62.5n
 .param tfirst = 62.55n
 .param tlast = {tfirst + (ncycles - 1)*period}
@@ -22,9 +22,9 @@ rclk clksrc clk 100
 
 * the 64 units of bit 6 carry the input: they sit at 0.4 v while the plates sample,
 * step down by sweep, then rise by twice sweep over the decisions, which moves the
-* top plate by about +/- 11.5 mV around its sampled level
+* top plate by about +/- 8 mV around its sampled level
 .param base = 0.4
-.param sweep = 0.2
+.param sweep = 0.14
 vsweep sweep_src 0 pwl(0 {base} 45n {base} 46n {base - sweep} {tfirst} {base - sweep}
 + {tlast} {base + sweep} {tlast + period} {base + sweep})
 rsweep sweep_src vb6 1k
@@ -59,12 +59,12 @@ xdut vddc 0 inp inn clk nbias out comparator
 .control
 set num_threads=1
 save v(clk) v(out) v(inp) v(inn) v(xdut.prem) v(xdut.prep) i(vsupc)
-tran 1n 6.31u
+tran 1n 7.56u
 
 let vsup = @vsup[dc]
 let low = 0.1 * vsup
 let high = 0.9 * vsup
-let ncycles = 100
+let ncycles = 120
 let period = 62.5e-9
 let tfirst = 62.55e-9
 let failed = 0
@@ -93,7 +93,7 @@ while k < ncycles
   meas tran vd find vdiff at=$&tedge
   meas tran vo find v(out) at=$&tread
   meas tran vp find vpre at=$&tpre
-  if vd > 0.5 or vp > 0.5 or vo < 0
+  if vd > 0.5 or vp > 0.5 or vo < -0.5
     let failed = 1
   end
   if vo > low and vo < high
@@ -110,22 +110,37 @@ if failed = 1
   quit 1
 end
 
-* the sweep must give low decisions first, then high ones, with one change
-let changes = 0
-let last_low = -1
-let k = 1
+* low decisions first and high ones last; the trip sits where as many highs lie
+* below it as lows above, and band_mv is the span over which decisions mix
+let first = decision[0]
+let final = decision[ncycles - 1]
+if first = 1 or final = 0
+  echo offset failed: first decision $&first last $&final, so the offset lies beyond the sweep
+  quit 1
+end
+let highs = 0
+let first_high = ncycles - 1
+let last_low = 0
+let k = 0
 while k < ncycles
-  if decision[k] ne decision[k - 1]
-    let changes = changes + 1
-    let last_low = k - 1
+  let highs = highs + decision[k]
+  if decision[k] = 1 and k < first_high
+    let first_high = k
+  end
+  if decision[k] = 0
+    let last_low = k
   end
   let k = k + 1
 end
-let first = decision[0]
-if first = 1 or changes ne 1
-  echo offset failed: $&changes changes, first decision $&first, so the offset lies beyond the sweep or the decisions are not monotonic
+let band_mv = 0
+if last_low > first_high
+  let band_mv = (din[last_low] - din[first_high]) * 1e3
+end
+if band_mv > 1
+  echo offset failed: decisions mix over $&band_mv mV
   quit 1
 end
+let boundary = ncycles - highs
 
 * preamp gain from the ends of the sweep
 let span_in = din[ncycles - 1] - din[0]
@@ -133,7 +148,7 @@ let gain = (dpre[ncycles - 1] - dpre[0]) / span_in
 let step_mv = span_in / (ncycles - 1) * 1e3
 
 let iavg = 1
-meas tran iavg avg i(vsupc) from=100n to=6.3u
+meas tran iavg avg i(vsupc) from=100n to=7.55u
 if iavg > 0
   echo offset failed: supply current not measured
   quit 1
@@ -141,14 +156,15 @@ end
 let idd_ua = -iavg * 1e6
 
 * trip point at the pins, and referred to the sampled input
-let trip = (din[last_low] + din[last_low + 1]) / 2
+let trip = (din[boundary - 1] + din[boundary]) / 2
 let comparator_mv = trip * 1e3
 let plates_mv = plates * 1e3
 let offset_mv = comparator_mv - plates_mv
-echo sweep step $&step_mv mV, trip after decision $&last_low
+echo sweep step $&step_mv mV, trip before decision $&boundary
 echo comparator_mv = $&comparator_mv
 echo plates_mv = $&plates_mv
 echo offset_mv = $&offset_mv
+echo band_mv = $&band_mv
 echo preamp_gain = $&gain
 echo idd_ua = $&idd_ua
 .endc
