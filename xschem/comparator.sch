@@ -111,25 +111,25 @@ C {lab_pin.sym} 1980 1000 0 1 {name=l62 sig_type=std_logic lab=latp}
 C {lab_pin.sym} 2020 1030 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {matches m13} 2060 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M15 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M15 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l65 sig_type=std_logic lab=latp}
 C {lab_pin.sym} -20 1300 0 1 {name=l66 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 20 1330 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {reset, 30 ns to clear} 60 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M16 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset: at 0.5 um the last decision was still on the latch at ss_cold 31 ns later} 60 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=M16 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 0 {name=l69 sig_type=std_logic lab=latm}
 C {lab_pin.sym} 380 1300 0 1 {name=l70 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 420 1330 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1300 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {matches m15} 460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M17 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=M17 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 0 {name=l73 sig_type=std_logic lab=da}
 C {lab_pin.sym} 780 1300 0 1 {name=l74 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 820 1330 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1300 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {reset clears memory at da} 860 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M18 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset clears memory at da, as wide as m15} 860 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=M18 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1270 0 0 {name=l77 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1180 1300 0 1 {name=l78 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1220 1330 0 0 {name=l79 sig_type=std_logic lab=vss}
