@@ -67,3 +67,9 @@ Top-plate PMOS over 1.65 V
 
 Ramp phase figure with the drawn array
    With the drawn array in place the ramp bench gave ramp.phase_diff_lsb of 3.3 LSB at tt, against 0.39 LSB with the schematic array and its weight-proportional wire loads. The two release phases' ramps drift apart sample by sample, because each track's loss follows the bits of the previous code wherever a bottom-plate net's capacitance to fixed nodes is not in proportion to its weight. Two layout changes cut the array's own part: a vss frame under the dummy ring in place of a shield under every unit (3.3 to 2.9 LSB) and the shift units' line moved beside the offset group's line, away from bit 4's, whose 37 fF of coupling to the grounded shift line was the largest term (2.9 to 2.5 LSB). Without the estimated 7 fF bus loads outside the array the figure is 1.9 LSB (all at tt, 2026-12-22). What remains is carried by the model, which reads every net's capacitance from the netlist, and it stands in signoff/pending (array_pattern_charge).
+
+Comparator offset 4 mV at ff_hot
+   `signoff sim signoff/chramp.toml convert --samples 5` on the first comparator gave codes 9 LSB from nominal at ff_hot, and the offset bench (benches/offset.sp, the comparator with the array and the plate switches as load, 5 fixed-seed samples) found input-referred offsets of -3.4 to +2.8 mV there. Taking one block at a time to a much larger size under the same seeds showed that no single part dominated: the preamp pair, the latch's input pair and its cross-coupled devices each moved the offset by 0.5 to 3 mV. The preamp pair is now 64u/0.75u with 1 um wide rppd loads, and the latch has a 24u/0.5u input pair behind a 5u/0.5u tail, longer cross-coupled devices and a buffered NAND output latch. The five ff_hot samples then gave offsets of -0.23 to +1.51 mV in the convert run (sigma 0.75 mV) and codes within 2 LSB.
+
+Comparator memory at ss_cold
+   With the larger latch, its 0.5 um reset devices no longer cleared the latch in the 31 ns of clk low at ss_cold. After a decision at +13 mV the next one read 0 at +0.8 mV, so a conversion at 95 % of full scale came out 4 LSB high and the decisions of one run overlapped by 0.7 mV (convert.offset_width_uv of -702). The reset devices are now 2 um, and the same run gives 1 LSB with the decisions 0.2 mV apart (schematic blocks, extracted array, ss_cold, 2026-12-22).
