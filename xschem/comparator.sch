@@ -49,11 +49,11 @@ C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=R2 w=1e-6 l=84u model=rppd body=vss spice
 C {lab_pin.sym} 0 670 0 0 {name=l23 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 0 730 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {matches r1} 60 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 670 0 0 {name=l25 sig_type=std_logic lab=prem}
 C {lab_pin.sym} 400 730 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {limits noise bandwidth, tau 2 ns} 460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=C2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {small: at 7 um the preamp still carried the last decision into the next at ss_cold} 460 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=C2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 670 0 0 {name=l27 sig_type=std_logic lab=prep}
 C {lab_pin.sym} 800 730 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {matches c1} 860 740 0 0 0.2 0.2 {}
