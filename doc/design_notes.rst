@@ -72,4 +72,4 @@ Comparator offset 4 mV at ff_hot
    `signoff sim signoff/chramp.toml convert --samples 5` on the first comparator gave codes 9 LSB from nominal at ff_hot, and the offset bench (benches/offset.sp, the comparator with the array and the plate switches as load, 5 fixed-seed samples) found input-referred offsets of -3.4 to +2.8 mV there. Taking one block at a time to a much larger size under the same seeds showed that no single part dominated: the preamp pair, the latch's input pair and its cross-coupled devices each moved the offset by 0.5 to 3 mV. The preamp pair is now 64u/0.75u with 1 um wide rppd loads, and the latch has a 24u/0.5u input pair behind a 5u/0.5u tail, longer cross-coupled devices and a buffered NAND output latch. The five ff_hot samples then gave offsets of -0.23 to +1.51 mV in the convert run (sigma 0.75 mV) and codes within 2 LSB.
 
 Comparator memory at ss_cold
-   With the larger latch, its 0.5 um reset devices no longer cleared the latch in the 31 ns of clk low at ss_cold. After a decision at +13 mV the next one read 0 at +0.8 mV, so a conversion at 95 % of full scale came out 4 LSB high and the decisions of one run overlapped by 0.7 mV (convert.offset_width_uv of -702). The reset devices are now 2 um, and the same run gives 1 LSB with the decisions 0.2 mV apart (schematic blocks, extracted array, ss_cold, 2026-12-22).
+   With the larger latch, its 0.5 um reset devices no longer cleared the latch in the 31 ns of clk low at ss_cold. After a decision at +13 mV the next one read 0 at +0.8 mV, so a conversion at 95 % of full scale came out 4 LSB high and the decisions of one run overlapped by 0.7 mV (convert.offset_width_uv of -702). The reset devices are now 2 um, and the same run gives 1 LSB with the decisions 0.2 mV apart (schematic blocks, extracted array, ss_cold, 2026-12-22). Two of five mismatch samples at ss_cold still overlapped by 0.3 and 0.8 mV, and one gave dc_linearity 3.3 LSB: the preamp, with 7 um cap_cmim on its outputs behind 22 kOhm, had not recovered from the +13 mV decision before the next clock edge. With 3 um caps the overlaps are gone in the samples run (0.08 to 0.17 mV apart) and dc_linearity is at most 2.0 LSB there. The noise bandwidth is wider, and the comparator's noise from .noise is not yet estimated.
