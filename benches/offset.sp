@@ -13,6 +13,7 @@ xbias nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 vsample sample 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 
 * clock: reset until 62.5 ns, then one decision per period
+* the control section repeats ncycles, period and tfirst, so change them in both places
 .param ncycles = 120
 .param period = 62.5n
 .param tfirst = 62.55n
@@ -29,7 +30,7 @@ vsweep sweep_src 0 pwl(0 {base} 45n {base} 46n {base - sweep} {tfirst} {base - s
 + {tlast} {base + sweep} {tlast + period} {base + sweep})
 rsweep sweep_src vb6 1k
 
-* unit array and drivers, other bottom plates at mid code
+* unit array and drivers, other bottom plates at mid code; the bit 6 driver runs unloaded
 xcdac inp vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs 0 cdac
 xdacdrv vdd 0 vrefp inp inn sample drive ramp_en
 + lvl12 lvl11 lvl10 lvl9 lvl8 lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0
