@@ -69,7 +69,10 @@ Ramp phase figure with the drawn array
    With the drawn array in place the ramp bench gave ramp.phase_diff_lsb of 3.3 LSB at tt, against 0.39 LSB with the schematic array and its weight-proportional wire loads. The two release phases' ramps drift apart sample by sample, because each track's loss follows the bits of the previous code wherever a bottom-plate net's capacitance to fixed nodes is not in proportion to its weight. Two layout changes cut the array's own part: a vss frame under the dummy ring in place of a shield under every unit (3.3 to 2.9 LSB) and the shift units' line moved beside the offset group's line, away from bit 4's, whose 37 fF of coupling to the grounded shift line was the largest term (2.9 to 2.5 LSB). Without the estimated 7 fF bus loads outside the array the figure is 1.9 LSB (all at tt, 2026-12-22). What remains is carried by the model, which reads every net's capacitance from the netlist, and it stands in signoff/pending (array_pattern_charge).
 
 Comparator offset 4 mV at ff_hot
-   `signoff sim signoff/chramp.toml convert --samples 5` on the first comparator gave codes 9 LSB from nominal at ff_hot, and the offset bench (benches/offset.sp, the comparator with the array and the plate switches as load, 5 fixed-seed samples) found input-referred offsets of -3.4 to +2.8 mV there. Taking one block at a time to a much larger size under the same seeds showed that no single part dominated: the preamp pair, the latch's input pair and its cross-coupled devices each moved the offset by 0.5 to 3 mV. The preamp pair is now 64u/0.75u with 1 um wide rppd loads, and the latch has a 24u/0.5u input pair behind a 5u/0.5u tail, longer cross-coupled devices and a buffered NAND output latch. The five ff_hot samples then gave offsets of -0.23 to +1.51 mV in the convert run (sigma 0.75 mV) and codes within 2 LSB.
+   `signoff sim signoff/chramp.toml convert --samples 5` on the first comparator gave codes up to 9 LSB from nominal at ff_hot. The offset bench (benches/offset.sp: the comparator with the array and the plate switches as load, the top plate swept across the trip point in 0.135 mV steps) gave -3.4 to +2.8 mV over the five fixed-seed samples there (sigma 2.5 mV). Hand-run variants that switched off the mismatch of one group of devices at a time, with every other draw unchanged, put the latch first: its input pair 2.1 mV rms, its cross-coupled PMOS 1.3 mV, the preamp pair 0.8 mV, the rppd loads 0.5 mV, the cross-coupled NMOS 0.5 mV, and the plate switches under 0.02 mV. The latch's minimum-length input pair worked at a large overdrive, so its mismatch and that of the cross-coupled pairs divided by a preamp gain of only 5.6. The latch now has a 5u/0.5u tail that limits its current, a 24u/0.5u input pair at low overdrive and longer cross-coupled pairs, and the preamp pair is 64u/0.75u with 1 um wide loads. The offset bench then gave a sigma of 0.69 mV at ff_hot, 0.45 mV at tt and 0.43 mV at ss_cold, with a preamp gain of 6.3 to 8.6 (schematic, 5 samples, 2026-12-22).
+
+Comparator decision memory through its output latch
+   With the larger latch, decisions near the trip point alternated on a rising input, unchanged at a four times finer time step and at reltol 1e-5. The NOR output latch loaded latp and latm unequally depending on the previous decision, worth about 0.2 mV at the input. Inverters on latp and latm now drive a NAND latch.
 
 Comparator memory at ss_cold
    With the larger latch, its 0.5 um reset devices no longer cleared the latch in the 31 ns of clk low at ss_cold. After a decision at +13 mV the next one read 0 at +0.8 mV, so a conversion at 95 % of full scale came out 4 LSB high and the decisions of one run overlapped by 0.7 mV (convert.offset_width_uv of -702). The reset devices are now 2 um, and the same run gives 1 LSB with the decisions 0.2 mV apart (schematic blocks, extracted array, ss_cold, 2026-12-22). Two of five mismatch samples at ss_cold still overlapped by 0.3 and 0.8 mV, and one gave dc_linearity 3.3 LSB: the preamp, with 7 um cap_cmim on its outputs behind 22 kOhm, had not recovered from the +13 mV decision before the next clock edge. With 3 um caps the overlaps are gone in the samples run (0.08 to 0.17 mV apart) and dc_linearity is at most 2.0 LSB there. The noise bandwidth is wider, and the comparator's noise from .noise is not yet estimated.
