@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """DNL and INL of the 10-bit transfer that the measured group weights of the unit array give."""
 
-import math
 import os
 import sys
+
+from figures import FigureError, _points as line_points
 
 BINARY = ("vb9", "vb8", "vb7", "vb6", "vb5", "vb4", "vb3", "vb2", "vb1", "vb0")
 GROUPS = BINARY + ("vbt", "vbo", "vbs")
@@ -18,24 +19,22 @@ class WeightError(Exception):
 
 def read_steps(text):
     """Weight of each group: the mean of its rising and falling top-plate step."""
+    try:
+        rows = line_points(text, "group_step", ("rise", "fall"), keyed=True)
+    except FigureError as error:
+        raise WeightError(str(error)) from None
     weights = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "group_step":
-            continue
-        if len(words) != 6 or words[2] != "rise" or words[4] != "fall" or words[1] not in GROUPS:
-            raise WeightError("garbled line: %r" % line)
-        if words[1] in weights:
-            raise WeightError("group %s stepped twice" % words[1])
-        try:
-            rise, fall = float(words[3]), float(words[5])
-        except ValueError:
-            raise WeightError("garbled number in: %r" % line) from None
-        if not (math.isfinite(rise) and math.isfinite(fall)) or rise <= 0 or fall <= 0:
-            raise WeightError("group %s: no positive step in %r" % (words[1], line))
+    for group, steps in rows.items():
+        if group not in GROUPS:
+            raise WeightError("unknown group %r" % group)
+        if len(steps) != 1:
+            raise WeightError("group %s stepped %d times" % (group, len(steps)))
+        rise, fall = steps[0]
+        if rise <= 0 or fall <= 0:
+            raise WeightError("group %s: no positive step (rise %g, fall %g)" % (group, rise, fall))
         if abs(rise - fall) > STEP_AGREEMENT * max(rise, fall):
-            raise WeightError("group %s: rise %g and fall %g differ" % (words[1], rise, fall))
-        weights[words[1]] = (rise + fall) / 2
+            raise WeightError("group %s: rise %g and fall %g differ" % (group, rise, fall))
+        weights[group] = (rise + fall) / 2
     missing = [group for group in GROUPS if group not in weights]
     if missing:
         raise WeightError("no step of %s" % ", ".join(missing))
