@@ -76,3 +76,6 @@ Comparator decision memory through its output latch
 
 Comparator memory at ss_cold
    With the larger latch, its 0.5 um reset devices no longer cleared the latch in the 31 ns of clk low at ss_cold. After a decision at +13 mV the next one read 0 at +0.8 mV, so a conversion at 95 % of full scale came out 4 LSB high and the decisions of one run overlapped by 0.7 mV (convert.offset_width_uv of -702). The reset devices are now 2 um, and the same run gives 1 LSB with the decisions 0.2 mV apart (schematic blocks, extracted array, ss_cold, 2026-12-22). Two of five mismatch samples at ss_cold still overlapped by 0.3 and 0.8 mV, and one gave dc_linearity 3.3 LSB: the preamp, with 7 um cap_cmim on its outputs behind 22 kOhm, had not recovered from the +13 mV decision before the next clock edge. With 3 um caps the overlaps are gone in the samples run (0.08 to 0.17 mV apart) and dc_linearity is at most 2.0 LSB there. The noise bandwidth is wider, and the comparator's noise from .noise is not yet estimated.
+
+Second conversion at 95 % of full scale high at ss_cold (open)
+   With the final comparator, three of the five fixed-seed samples at ss_cold convert the 95 % input 2 to 4 LSB above the designed code in the second of its two conversions, so conversion and dc_linearity are met there with no margin (4 LSB against 4, 2.0 LSB against 2). In one of them the decisions of the run still overlap by 0.3 mV, which points at what is left of the comparator's memory after a large decision. It is not mended yet.
