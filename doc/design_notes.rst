@@ -79,3 +79,6 @@ Comparator memory at ss_cold
 
 Second conversion at 95 % of full scale high at ss_cold (open)
    With the final comparator, three of the five fixed-seed samples at ss_cold convert the 95 % input 2 to 4 LSB above the designed code in the second of its two conversions, so conversion and dc_linearity are met there with no margin (4 LSB against 4, 2.0 LSB against 2). In one of them the decisions of the run still overlap by 0.3 mV, which points at what is left of the comparator's memory after a large decision. It is not mended yet.
+
+Ramp top under 0.83 V at ss_cold
+   In the CI run of 2026-12-23 the shortest ramp at ss_cold reached 0.826 V before its reset, against the project row's 0.83 V, because every self-test track now takes up to 90 fC from it (track_charge bench at ss_cold). The ramp mirror's output device is now 17/64 of the reference's units, 1.33 uA in place of 1.25 uA, and `signoff sim signoff/chramp.toml ramp --corner ss_cold` (2026-12-23) gives 0.865 V. The ramp is 6 % faster at every corner.

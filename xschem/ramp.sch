@@ -39,12 +39,12 @@ C {lab_pin.sym} 520 -370 0 0 {name=l37 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 480 -400 0 0 {name=l38 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 520 -400 0 0 {name=l39 sig_type=std_logic lab=vdd}
 T {4 x w 16u l 4u: 5 uA in, units give the 4:1 ratio} 570 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=M5 l=4u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=M5 l=4u w=17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -370 0 0 {name=l43 sig_type=std_logic lab=vramp}
 C {lab_pin.sym} 980 -400 0 0 {name=l44 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1020 -400 0 0 {name=l45 sig_type=std_logic lab=vdd}
-T {w 16u l 4u: one unit, 1.25 uA, weak inversion keeps 0.2 V headroom} 1070 -420 0 0 0.2 0.2 {}
+T {w 17u l 4u: 17/64 of 5 uA, 1.33 uA, so the shortest ramp still passes 0.83 V at ss_cold with the track losses; weak inversion keeps 0.2 V headroom} 1070 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l49 sig_type=std_logic lab=pgate}

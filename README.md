@@ -26,28 +26,29 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 ## Results
 
-The figures of the weights bench are from the extracted unit array, and every other figure is from the schematic, from before the array was drawn. "CI" is the `signoff run` of `make test` on a clean clone on 2026-12-22, and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on the same day. Worst corner first where a row runs at several.
+"CI" is the `signoff run` of `make test` on a clean clone on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run; the other blocks are schematics. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
 
-| figure | limit | corner | result | run | source |
+| figure (row) | limit | corner | result | run | source |
 |---|---|---|---|---|---|
-| convert.abs_err_lsb (conversion_tt, conversion) | at most 4 LSB | tt, ss_cold, ff_hot | 1, 1, 1 LSB | CI, convert | schematic |
-| convert.inner_err_lsb (dc_linearity) | at most 2 LSB | tt, ss_cold, ff_hot | 0.67 LSB worst, 0.5 least | CI, convert | schematic |
-| decision.time_ns | at most 5 ns | ss_cold at 0 C, 105 C | 1.38 ns, 1.14 ns | CI, decision | schematic, cdac and dacdrv as load |
-| shift.spread_lsb | at most 0.2 LSB | ff_hot, ss_cold, tt | 0.0009, 0.0002, 0.0001 LSB | CI, shift | schematic |
-| shift.mean_lsb (project row) | 9.5 to 10.5 LSB | ff_hot, ss_cold, tt | 10.05, 10.02, 9.99 LSB | CI, shift | schematic |
-| supply.idd_ua | at most 250 uA | tt | 89.0 uA (VREF 38.6 uA) | CI, supply | schematic, logic as standard cells |
-| ramp.floor_mv (project row) | at most 0.5 mV | ss_cold, tt, ff_hot | -0.15, -0.24, -0.33 mV | CI, ramp | schematic |
-| ramp.top_v (project row) | at least 0.83 V | ss_cold, tt, ff_hot | 0.847, 0.979, 1.087 V | CI, ramp | schematic |
-| ramp.phase_diff_lsb (project row) | at most 0.1 LSB | tt, ff_hot, ss_cold | 0.37, 0.25, 0.20 LSB, not met | CI, ramp | schematic |
-| ramp_pair.max_diff_uv (no row) | none | tt | 329 uV (0.42 LSB) | sim, ramp_pair | schematic |
-| track_charge.charge_fc (no row) | none | tt | 8.5 fC at 0.7 V | sim, track_charge | schematic |
-| weights.dnl_lsb (array_dnl, cdac.toml) | at most 0.6 LSB | tt (5 samples) | 0.213 LSB worst, 0.046 least | signoff run signoff/cdac.toml, 2026-12-22 | extracted array |
-| weights.dnl_lsb, sim with 5 samples | at most 0.6 LSB | ff_hot, ss_cold | 0.215, 0.213 LSB | sim, weights | extracted array |
-| weights.inl_lsb (no row) | none | tt (5 samples) | 0.134 LSB worst | sim, weights | extracted array |
+| convert.abs_err_lsb (conversion_tt) | at most 4 LSB | tt | 1 LSB | CI | schematic, extracted array |
+| convert.abs_err_lsb (conversion, conversion_corners) | at most 4 LSB | ss_cold, tt, ff_hot, 5 samples each | 4, 2, 2 LSB | CI | schematic, extracted array |
+| convert.inner_err_lsb (dc_linearity, dc_linearity_corners) | at most 2 LSB | ss_cold, tt, ff_hot, 5 samples each | 2.0, 1.0, 0.67 LSB | CI | schematic, extracted array |
+| convert.offset_mv (no row) | none | tt, ss_cold, ff_hot, 5 samples each | -0.43 to +1.64 mV, nominal -0.13 to +0.03 mV | CI | schematic, extracted array |
+| decision.time_ns (decision_time) | at most 5 ns | ss_cold at 0 C, 105 C | 2.88 ns, 2.79 ns | CI | schematic, extracted array as load |
+| shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, ss_cold, tt | 0.0009, 0.0002, 0.0001 LSB | CI | schematic, extracted array |
+| shift.mean_lsb (project row shift_mean) | 9.5 to 10.5 LSB | ss_cold, ff_hot, tt | 10.03, 10.02, 10.00 LSB | CI | schematic, extracted array |
+| supply.idd_ua (supply_current) | at most 250 uA | tt | 91.1 uA (VREF 40.4 uA) | CI | schematic, extracted array, logic as standard cells |
+| ramp.floor_mv (project row ramp_floor) | at most 0.5 mV | ss_cold, tt, ff_hot | RAMP_FLOOR | CI | schematic, extracted array |
+| ramp.top_v (project row ramp_top) | at least 0.83 V | ss_cold, tt, ff_hot | RAMP_TOP | CI | schematic, extracted array |
+| ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ff_hot, ss_cold | RAMP_PHASE, not met | CI | schematic, extracted array |
+| stress.max_v (project row stress) | at most 1.65 V | ff_hot | 1.660 V, not met (stress.bulk_v 2.51 V, no row) | CI | schematic, extracted array |
+| weights.dnl_lsb (array_dnl, array_dnl_corners) | at most 0.6 LSB | tt; ss_cold and ff_hot, 5 samples each | 0.19 LSB; 0.20 LSB | CI, signoff/cdac.toml | extracted array |
+| ramp_pair.max_diff_uv (no row) | none | tt | 0.2 uV at the first three samples, 26 to 31 uV later | sim, ramp_pair, 2026-12-22 | schematic, schematic array |
+| track_charge.charge_fc (no row) | none | ss_cold, ff_hot, tt | 89.5, 68.4, 42.2 fC worst of 0.1, 0.4, 0.7 V | sim, track_charge, 2026-12-23 | schematic, extracted array |
 
-The rows of the model, the estimator, the logic's bench and its flow are not built, and they stand in signoff/pending with ramp_phase. CI prints that list after `signoff run`, whose verdict is SIGNOFF OPEN.
+The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, array_dnl and the layout fault caught by lvs. The chramp configuration ends SIGNOFF OPEN: the rows of the model, the estimator, the logic's bench and its flow are not built, and ramp_phase and stress are not met. Each stands in signoff/pending with its reason, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
 
-CPU time of one run on one thread: convert 150 s at tt, decision 50 s for each temperature at ss_cold, shift 124 s at ff_hot, ramp 305 s at tt, supply 1240 s at tt, track_charge 38 s at tt, ramp_block 3 s at tt, weights 5 s at tt, and the ramp pair 1222 s at tt (two runs side by side, 636 s of wall time). The whole of CI on a clean clone took 25 minutes of wall time and 61 minutes of CPU time on 8 cores on 2026-12-22, most of it the supply bench. The array's own checks took 0.5 s to draw, 1.4 s to extract, 14 s for DRC and 1.4 s for LVS.
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s, decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, track_charge 70 s, offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The whole of CI on a clean clone took CI_WALL minutes of wall time and CI_CPU minutes of CPU time on 8 cores on 2026-12-23, most of it the 18 convert runs of the conversion rows and their mismatch samples.
 
 ## Unit array
 
@@ -90,7 +91,7 @@ The wiring from the buses to the drivers and the sampler, and from the top plate
 | spice/ | chramp_core.spice (analog top), chramp.spice (logic through d_cosim), chramp_gates.spice (logic as standard cells) |
 | rtl/ | sar_ctrl.sv |
 | flow/ | synth.ys, the Yosys script that maps sar_ctrl onto the kit's standard cells |
-| benches/ | ngspice decks, the figure script and the ramp pair's command |
+| benches/ | ngspice decks, the figure, weights and stress scripts, the ramp pair's command, the crossings' configuration and command |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, cases/, fixtures/, faults/ |
 | layout/ | cdac.tcl (Magic script of the unit array), plot.py (its picture) |
@@ -103,4 +104,5 @@ The project needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice 45 with its d_co
 - `make run` is the main job: it builds the netlists, the logic's Icarus image and its gate netlist, converts the DC test inputs with the whole circuit at typical, and prints a table of each input with its codes and the designed code, followed by the figures. `signoff sim` also judges model_agreement, whose model is not built yet, so its status is printed but not taken; the table fails when the run left no codes or a garbled log.
 - `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest. `.ci/run` installs what it uses and calls it.
 - `make layout` draws the unit array, and `make layout-png` renews its picture through KLayout.
+- `make crossings` runs the decision, shift, ramp_block and convert benches at the crossings of the ranges (benches/crossings.toml) outside CI and writes doc/crossings.rst.
 - `make ramp-pair` is the whole-circuit ramp pair, outside CI. It runs the converter on its own ramp through a restart and eight conversions, once with shift_en low and once high, at reltol 1e-5, and prints the largest difference between the two runs' sampled ramp voltages.
