@@ -26,7 +26,7 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 ## Results
 
-"CI" is the `signoff run` of `make test` on a clean clone on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run; the other blocks are schematics. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
+"CI" is the `signoff run` of `make test` on a clean clone of commit f317ce3 on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run; the other blocks are schematics. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
 
 | figure (row) | limit | corner | result | run | source |
 |---|---|---|---|---|---|
@@ -38,9 +38,9 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 | shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, ss_cold, tt | 0.0009, 0.0002, 0.0001 LSB | CI | schematic, extracted array |
 | shift.mean_lsb (project row shift_mean) | 9.5 to 10.5 LSB | ss_cold, ff_hot, tt | 10.03, 10.02, 10.00 LSB | CI | schematic, extracted array |
 | supply.idd_ua (supply_current) | at most 250 uA | tt | 91.1 uA (VREF 40.4 uA) | CI | schematic, extracted array, logic as standard cells |
-| ramp.floor_mv (project row ramp_floor) | at most 0.5 mV | ss_cold, tt, ff_hot | RAMP_FLOOR | CI | schematic, extracted array |
-| ramp.top_v (project row ramp_top) | at least 0.83 V | ss_cold, tt, ff_hot | RAMP_TOP | CI | schematic, extracted array |
-| ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ff_hot, ss_cold | RAMP_PHASE, not met | CI | schematic, extracted array |
+| ramp.floor_mv (project row ramp_floor) | at most 0.5 mV | ss_cold, tt, ff_hot | -0.15, -0.24, -0.33 mV | CI | schematic, extracted array |
+| ramp.top_v (project row ramp_top) | at least 0.83 V | ss_cold, tt, ff_hot | 0.865, 0.991, 1.093 V | CI | schematic, extracted array |
+| ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ff_hot, ss_cold | 5.0, 2.5, 2.4 LSB, not met | CI | schematic, extracted array |
 | stress.max_v (project row stress) | at most 1.65 V | ff_hot | 1.660 V, not met (stress.bulk_v 2.51 V, no row) | CI | schematic, extracted array |
 | weights.dnl_lsb (array_dnl, array_dnl_corners) | at most 0.6 LSB | tt; ss_cold and ff_hot, 5 samples each | 0.19 LSB; 0.20 LSB | CI, signoff/cdac.toml | extracted array |
 | ramp_pair.max_diff_uv (no row) | none | tt | 0.2 uV at the first three samples, 26 to 31 uV later | sim, ramp_pair, 2026-12-22 | schematic, schematic array |
@@ -48,7 +48,7 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, array_dnl and the layout fault caught by lvs. The chramp configuration ends SIGNOFF OPEN: the rows of the model, the estimator, the logic's bench and its flow are not built, and ramp_phase and stress are not met. Each stands in signoff/pending with its reason, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s, decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, track_charge 70 s, offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The whole of CI on a clean clone took CI_WALL minutes of wall time and CI_CPU minutes of CPU time on 8 cores on 2026-12-23, most of it the 18 convert runs of the conversion rows and their mismatch samples.
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s, decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, track_charge 70 s, offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The whole of CI on a clean clone took 20.3 minutes of wall time and 118 minutes of CPU time on 8 cores on 2026-12-23, most of it the 18 convert runs of the conversion rows and their mismatch samples.
 
 ## Unit array
 
