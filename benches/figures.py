@@ -47,6 +47,22 @@ def _points(text, tag, fields, keyed=False):
     return rows if keyed else rows.get(None, [])
 
 
+def _refuse_failed(text, tag):
+    failed = [line.strip() for line in text.splitlines() if line.startswith(tag)]
+    if failed:
+        raise FigureError("measure failed: %s" % failed[0])
+
+
+def _codes_by_input(text):
+    """The 10-bit codes of each input in uV, from the convert_point lines."""
+    by_input = {}
+    for vin_uv, code in _points(text, "convert_point", ("vin_uv", "code")):
+        if code != int(code) or not 0 <= code <= 1023:
+            raise FigureError("code %g is not a 10-bit code" % code)
+        by_input.setdefault(int(vin_uv), []).append(int(code))
+    return by_input
+
+
 def shift_figures(text):
     rows = _points(text, "shift_point", ("vin", "d_shift", "d_offset"))
     found = sorted(round(vin * 1000) for vin, _, _ in rows)
@@ -80,16 +96,9 @@ def comparator_offset(rows):
 
 
 def convert_figures(text, vref_uv):
-    failed = [line.strip() for line in text.splitlines() if line.startswith("convert_failed")]
-    if failed:
-        raise FigureError("measure failed: %s" % failed[0])
+    _refuse_failed(text, "convert_failed")
     offset_uv, width_uv = comparator_offset(_points(text, "convert_decision", ("dv_uv", "cmp")))
-    rows = _points(text, "convert_point", ("vin_uv", "code"))
-    by_input = {}
-    for vin_uv, code in rows:
-        if code != int(code) or not 0 <= code <= 1023:
-            raise FigureError("code %g is not a 10-bit code" % code)
-        by_input.setdefault(int(vin_uv), []).append(int(code))
+    by_input = _codes_by_input(text)
     if len(by_input) != len(FULL_SCALE_SHARE) or any(len(codes) < 2 for codes in by_input.values()):
         raise FigureError("expected two conversions at each of 4 inputs, got %s" % by_input)
     inputs = sorted(by_input)
@@ -111,9 +120,7 @@ def convert_figures(text, vref_uv):
 
 
 def ramp_figures(text, vref):
-    failed = [line.strip() for line in text.splitlines() if line.startswith("ramp_failed")]
-    if failed:
-        raise FigureError("measure failed: %s" % failed[0])
+    _refuse_failed(text, "ramp_failed")
     runs = _points(text, "ramp_run", ("vin", "release_us", "v_50ns", "v_150ns", "top"), keyed=True)
     points = _points(text, "ramp_point", ("frame", "t_us", "v"), keyed=True)
     if sorted(runs) != sorted(RAMP_RUNS) or any(len(rows) != 1 for rows in runs.values()):
@@ -176,9 +183,7 @@ def _reference_uv(text):
 def convert_table(text):
     """The codes of each input beside the designed code, as a small text table."""
     vref_uv = _reference_uv(text)
-    by_input = {}
-    for vin_uv, code in _points(text, "convert_point", ("vin_uv", "code")):
-        by_input.setdefault(int(vin_uv), []).append(int(code))
+    by_input = _codes_by_input(text)
     if not by_input:
         raise FigureError("no convert_point line in the log")
     lines = ["%10s  %-12s %s" % ("vin (uV)", "codes", "designed")]
