@@ -9,9 +9,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all netlists logic gates layout layout-png run test signoff pytest ramp-pair crossings clean
+.PHONY: all netlists logic model gates layout layout-png run test signoff pytest ramp-pair crossings clean
 
-all: netlists logic gates layout
+all: netlists logic model gates layout
 
 netlists: $(NETLISTS)
 
@@ -37,6 +37,12 @@ logic: build/rtl/sar_ctrl.vvp
 build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+model: build/model/model.vvp
+
+build/model/model.vvp: rtl/sar_ctrl.sv model/chramp_model.sv model/model_bench.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 gates: build/gates/sar_ctrl_gates.spice
 
