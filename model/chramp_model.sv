@@ -33,6 +33,7 @@ module chramp_model (
   real vcm_res_normal = 6.0e3;
   real vcm_res_selftest = 1.0e3;
   real vcm_cap = 50.0e-12;
+  real shift_drift = 0.0;
   real current_v [POINTS];
   real current_a [POINTS];
   int  current_points = 0;
@@ -50,6 +51,7 @@ module chramp_model (
   real q_top;
   real v_tc;
   real v_a;
+  real v_sampled;
   real vramp;
   real vcm;
   real vrp;
@@ -145,6 +147,7 @@ module chramp_model (
         else if (key == "ramp_floor") ramp_floor = a;
         else if (key == "reset_tau") reset_tau = a;
         else if (key == "vcm_cap") vcm_cap = a;
+        else if (key == "shift_drift") shift_drift = a;
         else fail({"unknown key: ", line});
       end
     end
@@ -299,6 +302,7 @@ module chramp_model (
     // sampling instant
     if (top_on && !sample) begin
       vrp = v_tc + sample_noise * gauss();
+      v_sampled = v_a;
       q_top = c_all * v_tc;
       for (int g = 0; g < GROUPS; g++) q_top -= weight[g] * vb[g];
       top_on = 0;
@@ -346,6 +350,8 @@ module chramp_model (
   task automatic decide();
     real difference;
     difference = v_top() - vrp + noise * gauss();
+    if (level[SHIFT])
+      difference += shift_drift * (v_sampled / vref - 0.5) * vref * c_at / (1032.0 * c_all);
     cmp = difference > offset;
     decisions++;
   endtask
@@ -373,6 +379,7 @@ module chramp_model (
     q_top = c_all * vref / 2.0;
     vramp = 0.0;
     v_a = 0.0;
+    v_sampled = 0.0;
     t_last = 0.0;
     tracking = 0;
     top_on = 0;

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Convert: the whole converter at the DC inputs (benches/convert.sp), then the model at the same inputs.
+
+Mismatch samples stay transistor runs. The model and its parameter runs are made on the
+nominal run of each corner only, where model_agreement reads them.
+"""
+
+import os
+import subprocess
+import sys
+
+import figures
+import model
+import params
+
+DECK = os.path.join("benches", "convert.sp")
+MODEL_GROUPS = ("array", "comparator", "vcm")
+
+
+class ConvertError(Exception):
+    pass
+
+
+def transistor_run(workdir, header, netlist, root):
+    with open(os.path.join(root, DECK)) as handle:
+        title, body = handle.read().split("\n", 1)
+    deck = os.path.join(workdir, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write("%s\n.include %s\n.include %s\n%s" % (title, header, netlist, body.replace("$ROOT", root)))
+    log = os.path.join(workdir, "run.log")
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    if code != 0:
+        raise ConvertError("ngspice exited %d on %s" % (code, deck))
+    return text
+
+
+def model_codes(by_input, workdir, root):
+    values = params.measure(MODEL_GROUPS, workdir, root=root)
+    path = os.path.join(workdir, "model.params")
+    params.write_params(path, values)
+    inputs = os.path.join(workdir, "model_inputs.txt")
+    with open(inputs, "w") as handle:
+        for vin_uv in sorted(by_input):
+            handle.write("%.6f\n" % (vin_uv * 1e-6))
+    text = model.run(path, "dc", workdir, ["+inputs=%s" % inputs, "+seed=%d" % 11], root=root)
+    return model.dc_codes(text)
+
+
+def main():
+    try:
+        workdir = os.environ["SIGNOFF_DIR"]
+        vref_uv = round(float(os.environ["SIGNOFF_VREF"]) * 1e6)
+        nominal = not os.environ.get("SIGNOFF_SEED")
+        root = os.getcwd()
+        text = transistor_run(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root)
+        values = figures.convert_figures(text, vref_uv)
+        if nominal:
+            transistor = figures._codes_by_input(text)
+            codes = model_codes(transistor, workdir, root)
+            for vin_uv in sorted(codes):
+                print("convert_model vin_uv %d codes %s transistor %s" % (
+                    vin_uv, " ".join(map(str, codes[vin_uv])), " ".join(map(str, transistor[vin_uv]))))
+            values["model_diff_lsb"] = model.agreement(codes, transistor)
+    except (OSError, KeyError, ValueError, ConvertError, figures.FigureError, model.ModelError,
+            params.ParamError) as error:
+        print("convert: %s" % error, file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Linearity: the model's static transfer, with the array's weights and the comparator's offset of this run."""
+
+import os
+import sys
+
+import model
+import params
+
+GROUPS = ("array", "comparator")
+
+
+def main():
+    try:
+        workdir = os.environ["SIGNOFF_DIR"]
+        root = os.getcwd()
+        values = params.measure(GROUPS, workdir, root=root)
+        path = os.path.join(workdir, "model.params")
+        params.write_params(path, values)
+        levels = model.transitions(model.run(path, "transitions", workdir, ["+quiet"], root=root))
+        dnl, inl = model.linearity(levels)
+    except (OSError, KeyError, ValueError, model.ModelError, params.ParamError) as error:
+        print("linearity: %s" % error, file=sys.stderr)
+        return 1
+    worst_dnl = max(range(1, 1023), key=lambda code: abs(dnl[code]))
+    worst_inl = max(range(1, 1024), key=lambda code: abs(inl[code]))
+    print("linearity_worst dnl_code %d dnl %.4f inl_code %d inl %.4f"
+          % (worst_dnl, dnl[worst_dnl], worst_inl, inl[worst_inl]))
+    print("offset_mv = %.4g" % (values["offset"] * 1e3))
+    print("dnl_lsb = %.4g" % abs(dnl[worst_dnl]))
+    print("inl_lsb = %.4g" % abs(inl[worst_inl]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
