@@ -1,0 +1,337 @@
+"""Shift, INL and DNL of the converter from the two code histograms of the dual-ramp self-test.
+
+The method is that of *BIST and Production Testing of ADCs Using Imprecise Stimulus*
+(section 4), with the stimulus modelled as the on-chip ramp that the self-test samples.
+Time is counted in conversion periods from the start of a ramp period, and levels are in
+LSB of the converter (the mean code width between transitions 1 and 1023).
+"""
+
+import dataclasses
+
+import numpy as np
+from numpy.polynomial import Legendre, Polynomial, legendre
+
+CODES = 1024
+TRANSITIONS = np.arange(1, CODES)
+WIDTHS = np.arange(1, CODES - 1)
+
+ORDER = 4
+STEP_ORDER = 1
+PHASE_STEPS = 512
+BAND_PASSES = 4
+MAX_RESIDUAL_LSB = 1.0
+SHIFT_RANGE_LSB = (2.0, 100.0)
+
+
+class HistogramError(ValueError):
+    pass
+
+
+class EmptyHistogramError(HistogramError):
+    pass
+
+
+class TruncatedHistogramError(HistogramError):
+    pass
+
+
+class MismatchedHistogramsError(HistogramError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Estimate:
+    """Result of `estimate`.
+
+    shift is in LSB and positive when the second histogram is the shifted run. inl holds the
+    INL of transition k (the start of code k) at index k, fitted through transitions 1 and
+    1023, with NaN at 0. dnl holds the width of code k less one LSB at index k, with NaN at 0
+    and 1023. The per_code fields are those of the per-code method.
+
+    The sampled ramp is ramp(t) + step(v) * tooth(t - phase), with t in conversion periods
+    and levels in LSB, so that transition k lies at level k + inl[k]. Every track after the
+    release takes a little charge from the ramp, and a sample that falls one period later
+    after the release has had one more track: the first one, near the ramp's start. The
+    staircase therefore falls by the loss of that first track at each whole period after
+    phase, while a loss that grows along the ramp only bends the smooth part. residual is
+    the rms misfit of the shift equations in LSB.
+    """
+
+    shift: float
+    inl: np.ndarray
+    dnl: np.ndarray
+    per_code_shift: float
+    per_code_inl: np.ndarray
+    per_code_dnl: np.ndarray
+    ramp: Legendre
+    phase: float
+    step: Polynomial
+    residual: float
+    ramps: int
+    samples_per_code: float
+
+
+def estimate(hist_off, hist_on, ramps, period=None, order=ORDER, step_order=STEP_ORDER):
+    """Estimate the shift, INL and DNL from the histograms of both runs of the self-test.
+
+    hist_off and hist_on hold the counts of codes 0 to 1023 with shift_en low and high,
+    each over one whole cycle of `ramps` ramps. period is the ramp period in conversion
+    periods (23 + p/q); when given, each total must be the number of conversions in
+    `ramps` periods. order is the degree of the ramp's smooth part and step_order that of
+    the staircase's step in the ramp's level. The fit places every transition in units of
+    the shift, and transitions 1 and 1023 then fix the LSB. Input that cannot be estimated
+    raises a HistogramError.
+    """
+    off, on = checked_pair(hist_off, hist_on, ramps, period)
+    times_off = crossing_times(off, ramps)
+    times_on = crossing_times(on, ramps)
+
+    per_code_shift, per_code_inl, per_code_dnl = per_code(off, on)
+    fit = _RampFit(times_off, times_on, per_code_shift, order, step_order)
+
+    levels = fit.transitions()
+    width = (levels[-1] - levels[0]) / (CODES - 2)
+    shift = 1 / width
+    residual = fit.rms / width
+    if residual > MAX_RESIDUAL_LSB:
+        raise MismatchedHistogramsError(
+            "the histograms do not fit one ramp shifted by a constant: %.2f LSB rms left over "
+            "(at most %.2f)" % (residual, MAX_RESIDUAL_LSB))
+    _check_shift(shift, "fitted")
+
+    transitions = (levels - levels[0]) / width + 1
+    inl = np.full(CODES, np.nan)
+    inl[1:] = transitions - TRANSITIONS
+    dnl = np.full(CODES, np.nan)
+    dnl[1:-1] = np.diff(transitions) - 1
+
+    ramp = fit.smooth.copy()
+    ramp.coef = ramp.coef / width
+    ramp.coef[0] += 1 - levels[0] / width
+    step = Polynomial(fit.steps / width / (CODES - 1) ** np.arange(step_order + 1))
+    return Estimate(shift=shift, inl=inl, dnl=dnl, per_code_shift=per_code_shift,
+                    per_code_inl=per_code_inl, per_code_dnl=per_code_dnl, ramp=ramp,
+                    phase=float(fit.phase), step=step, residual=float(residual), ramps=ramps,
+                    samples_per_code=(off[WIDTHS].mean() + on[WIDTHS].mean()) / 2)
+
+
+def crossing_times(counts, ramps):
+    """Time at which the sampled ramp crosses each transition 1 to 1023, in conversion periods.
+
+    With the ramps released at evenly spread phases, the samples below transition k per ramp
+    are the time from the start of the ramp period to the crossing.
+    """
+    return np.cumsum(counts)[:-1] / ramps
+
+
+def per_code(off, on):
+    """Shift, INL and DNL by the per-code slope average (equations 31 to 34 of the paper).
+
+    The on run crosses transition k + 1 of the off run and transition k of its own run,
+    alpha apart, and the ramp's slope over that gap is the mean of its slopes over code k in
+    the two runs, so every width is alpha / (1 - gamma_k).
+    """
+    below_off = np.cumsum(off)
+    below_on = np.cumsum(on)
+    gap = below_off[WIDTHS] - (below_on[WIDTHS] - on[WIDTHS])
+    gamma = 0.5 * (1 / off[WIDTHS] + 1 / on[WIDTHS]) * gap
+    with np.errstate(divide="ignore"):
+        share = 1 / (1 - gamma)
+    if not (np.all(share > 0) or np.all(share < 0)):
+        raise MismatchedHistogramsError(
+            "no shift between the histograms: the per-code slopes change sign at code %d"
+            % WIDTHS[np.argmax(np.sign(share) != np.sign(share[0]))])
+    shift = (CODES - 2) / share.sum()
+    _check_shift(shift, "per-code")
+
+    widths = shift * share
+    inl = np.full(CODES, np.nan)
+    inl[1:] = np.concatenate(([0.0], np.cumsum(widths))) - (TRANSITIONS - 1)
+    dnl = np.full(CODES, np.nan)
+    dnl[1:-1] = widths - 1
+    return shift, inl, dnl
+
+
+def code_density(counts):
+    """INL and DNL of the plain code-density histogram, for a ramp that is taken as linear."""
+    widths = counts[WIDTHS] / counts[WIDTHS].mean()
+    inl = np.full(CODES, np.nan)
+    inl[1:] = np.concatenate(([0.0], np.cumsum(widths))) - (TRANSITIONS - 1)
+    dnl = np.full(CODES, np.nan)
+    dnl[1:-1] = widths - 1
+    return inl, dnl
+
+
+def checked_pair(hist_off, hist_on, ramps, period=None):
+    """Both histograms as integer arrays, or a HistogramError that says what is wrong."""
+    if int(ramps) != ramps or ramps < 1:
+        raise HistogramError("the ramp count must be a positive whole number, not %r" % (ramps,))
+    ramps = int(ramps)
+    off = _counts(hist_off, "shift-off")
+    on = _counts(hist_on, "shift-on")
+    if len(off) != len(on):
+        raise MismatchedHistogramsError(
+            "the histograms differ in length: %d and %d codes" % (len(off), len(on)))
+    for counts, name in ((off, "shift-off"), (on, "shift-on")):
+        _check_histogram(counts, name, ramps, period)
+
+    per_ramp = max(off.sum(), on.sum()) / ramps
+    if abs(int(off.sum()) - int(on.sum())) > per_ramp:
+        raise MismatchedHistogramsError(
+            "the totals %d and %d differ by more than one ramp (%.1f samples)"
+            % (off.sum(), on.sum(), per_ramp))
+    return off, on
+
+
+def _counts(histogram, name):
+    counts = np.asarray(histogram)
+    if counts.ndim != 1:
+        raise HistogramError("the %s histogram is not a list of counts" % name)
+    if counts.size and not np.issubdtype(counts.dtype, np.integer):
+        if not np.issubdtype(counts.dtype, np.number) or np.any(counts != np.round(counts)):
+            raise HistogramError("the %s histogram holds counts that are not whole numbers" % name)
+    counts = counts.astype(np.int64)
+    if np.any(counts < 0):
+        raise HistogramError("the %s histogram holds a negative count at code %d"
+                             % (name, np.argmax(counts < 0)))
+    return counts
+
+
+def _check_histogram(counts, name, ramps, period):
+    if len(counts) != CODES:
+        raise HistogramError("the %s histogram has %d codes, not %d" % (name, len(counts), CODES))
+    inner = counts[WIDTHS]
+    if counts.sum() == 0 or not inner.any():
+        raise EmptyHistogramError("the %s histogram has no counts in codes 1 to 1022" % name)
+
+    empty = WIDTHS[inner == 0]
+    if empty.size:
+        reached = WIDTHS[inner > 0]
+        gaps = empty[(empty > reached[0]) & (empty < reached[-1])]
+        if gaps.size:
+            raise TruncatedHistogramError(
+                "the %s histogram has no count at code %d between codes that have counts"
+                % (name, gaps[0]))
+        low = empty[empty < reached[0]]
+        span = (low[0], low[-1]) if low.size else (empty[0], empty[-1])
+        raise TruncatedHistogramError(
+            "the %s histogram never reaches codes %d to %d" % (name, span[0], span[1]))
+
+    # a whole cycle leaves every ramp's reset sample at code 0 and its peak at code 1023
+    for code in (0, CODES - 1):
+        if counts[code] < ramps:
+            raise TruncatedHistogramError(
+                "the %s histogram has %d counts at code %d, fewer than its %d ramps: "
+                "not one whole cycle" % (name, counts[code], code, ramps))
+    if period is not None:
+        expected = ramps * period
+        if abs(counts.sum() - expected) > 1:
+            raise TruncatedHistogramError(
+                "the %s histogram holds %d samples, but %d ramps of %.6g conversions hold %.1f"
+                % (name, counts.sum(), ramps, period, expected))
+
+
+def _check_shift(shift, method):
+    low, high = SHIFT_RANGE_LSB
+    if not np.isfinite(shift) or not low <= abs(shift) <= high:
+        raise MismatchedHistogramsError(
+            "no shift between the histograms: the %s estimate is %.3g LSB, outside %g to %g"
+            % (method, shift, low, high))
+
+
+def tooth(time, band=0.0):
+    """Sawtooth of the per-track staircase, falling by one at every whole period of time.
+
+    The histogram sees the sampled levels in order of size, so within `band` either side of a
+    fall, where the same levels occur before and after it, the tooth is a straight line
+    through its mid point.
+    """
+    offset = time - np.floor(time + 0.5)
+    value = offset - np.where(offset < 0, -0.5, 0.5)
+    band = np.broadcast_to(band, np.shape(offset))
+    inside = np.abs(offset) < band
+    slope = -(1 - 2 * band[inside]) / (2 * band[inside])
+    value[inside] = offset[inside] * slope
+    return value
+
+
+class _RampFit:
+    """Least-squares fit of h(S_on,k) - h(S_off,k) = 1 for all transitions, in units of the shift.
+
+    h is a Legendre series in time plus the staircase's tooth scaled by a polynomial in the
+    ramp's level. The fit is linear once the staircase's phase and the width of its ordered
+    bands are known, so the phase is searched on a grid and the bands follow from the fit.
+    """
+
+    def __init__(self, times_off, times_on, shift_guess, order, step_order):
+        self.times = (times_off, times_on)
+        self.order = order
+        self.step_order = step_order
+        span = np.concatenate(self.times)
+        self.window = (span.min(), span.max())
+        self.shift_lsb = shift_guess
+        self.bands = (np.zeros_like(times_off), np.zeros_like(times_on))
+
+        # coarse phase search, without bands
+        grid = np.arange(PHASE_STEPS) / PHASE_STEPS
+        sums = [self._solve(phase)[1] for phase in grid]
+        self.phase = grid[int(np.argmin(sums))]
+
+        for _ in range(BAND_PASSES):
+            fine = self.phase + np.linspace(-2, 2, 33) / PHASE_STEPS
+            sums = [self._solve(phase)[1] for phase in fine]
+            self.phase = fine[int(np.argmin(sums))] % 1
+            self._adopt(*self._solve(self.phase))
+            self._update_bands()
+        self._adopt(*self._solve(self.phase))
+
+    def _columns(self, times, levels, phase, band):
+        low, high = self.window
+        scaled = (2 * times - low - high) / (high - low)
+        smooth = legendre.legvander(scaled, self.order)[:, 1:]
+        powers = (levels[:, None] / (CODES - 1)) ** np.arange(self.step_order + 1)
+        return np.hstack([smooth, tooth(times - phase, band)[:, None] * powers])
+
+    def _solve(self, phase):
+        levels = self._levels()
+        rows = (self._columns(self.times[1], levels[1], phase, self.bands[1])
+                - self._columns(self.times[0], levels[0], phase, self.bands[0]))
+        target = np.ones(len(rows))
+        coefficients, _, rank, _ = np.linalg.lstsq(rows, target, rcond=None)
+        if rank < rows.shape[1]:
+            raise MismatchedHistogramsError("no shift between the histograms: the ramp fit is singular")
+        left = rows @ coefficients - target
+        return coefficients, float(left @ left)
+
+    def _adopt(self, coefficients, sum_of_squares):
+        self.smooth = Legendre(np.concatenate(([0.0], coefficients[:self.order])), domain=self.window)
+        self.steps = coefficients[self.order:]
+        self.rms = np.sqrt(sum_of_squares / len(TRANSITIONS))
+
+    def step(self, levels):
+        return np.polynomial.polynomial.polyval(levels / (CODES - 1), self.steps)
+
+    def _levels(self):
+        return TRANSITIONS, TRANSITIONS + self.shift_lsb
+
+    def transitions(self):
+        """Each transition placed from both runs, in units of the shift."""
+        sampled = [self.smooth(times) + self.step(levels) * tooth(times - self.phase, band)
+                   for times, levels, band in zip(self.times, self._levels(), self.bands)]
+        return (sampled[0] + sampled[1] - 1) / 2
+
+    def _update_bands(self):
+        """Half width of each ordered band: the step over the slope of the ramp between falls."""
+        # with the histograms swapped the shift, and so every level in its units, is negative
+        sign = np.sign(self.shift_lsb)
+        slope = self.smooth.deriv()
+        bands = []
+        for times, levels in zip(self.times, self._levels()):
+            step = sign * self.step(levels)
+            rise = sign * slope(times) + step
+            if np.any(rise <= 0):
+                raise MismatchedHistogramsError("no shift between the histograms: the fitted ramp does not rise")
+            bands.append(np.clip(step / rise, 0, 0.4))
+        self.bands = tuple(bands)
+        levels = self.transitions()
+        self.shift_lsb = (CODES - 2) / (levels[-1] - levels[0])

@@ -1,0 +1,286 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, ROOT)
+from selftest import estimator  # noqa: E402
+from selftest.histogram import HistogramFileError, read_histogram, write_histogram  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+CODES = 1024
+RAMPS = 1939
+SPARE = 611
+PERIOD = 23 + SPARE / RAMPS
+HOLD = 3.0
+SHIFT = 10.02
+NOISE = 0.18
+SLOPE = 0.047 / (0.8 / 1032)
+TRACK_DELAY = 0.1
+FC_PER_TRACK = 1e-15 / 20e-12 / (0.8 / 1032)
+
+QUADRATIC = lambda t: SLOPE * t * (1 - 0.0015 * t)  # noqa: E731
+CUBIC = lambda t: SLOPE * t * (1 - 0.001 * t - 0.00006 * t * t)  # noqa: E731
+LINEAR = lambda t: SLOPE * t  # noqa: E731
+NO_LOSS = lambda level: 0 * level  # noqa: E731
+TYPICAL_LOSS = lambda level: FC_PER_TRACK * (1 + 7.5 * level / 1032)  # noqa: E731
+SLOW_LOSS = lambda level: FC_PER_TRACK * (10 + 80 * level / 1032)  # noqa: E731
+
+
+def converter(seed=1, bow=0.8, steps=8):
+    """Transitions 1 to 1023 in LSB of input: the designed ones, a bow and a few DNL steps."""
+    rng = np.random.default_rng(seed)
+    index = np.arange(1, CODES)
+    widths = np.ones(CODES - 2)
+    widths[rng.choice(np.arange(2, CODES - 3), steps, replace=False)] += rng.choice([-0.35, 0.35], steps)
+    walk = np.concatenate(([0.0], np.cumsum(widths))) - (index - 1)
+    walk -= walk[-1] * (index - 1) / (CODES - 2)
+    return index + 8 + bow * np.sin(np.pi * (index - 1) / (CODES - 2)) + walk
+
+
+def endpoint_inl(transitions):
+    index = np.arange(1, CODES)
+    width = (transitions[-1] - transitions[0]) / (CODES - 2)
+    return np.concatenate(([np.nan], (transitions - transitions[0]) / width - (index - 1)))
+
+
+def histograms(transitions, ramp, loss=NO_LOSS, shift=SHIFT, noise=NOISE, seed=2):
+    """Both runs of the self-test, interleaved ramp by ramp over two whole cycles.
+
+    Every period starts with the previous ramp's peak (code 1023), holds the ramp at its
+    rest level until HOLD and then releases it. Each track after the release takes
+    loss(level) LSB from the ramp.
+    """
+    rng = np.random.default_rng(seed)
+    ramp_index = np.arange(2 * RAMPS)
+    phase = ((-ramp_index * SPARE) % RAMPS) / RAMPS
+    times = phase[:, None] + np.arange(25)
+    released = times - HOLD
+    smooth = np.where(released > 0, ramp(np.maximum(released, 0)), 0.4)
+
+    # staircase, one track at a time
+    taken = np.zeros(len(ramp_index))
+    sampled = np.empty_like(smooth)
+    for sample in range(times.shape[1]):
+        sampled[:, sample] = smooth[:, sample] - taken
+        taken += np.where(released[:, sample] + TRACK_DELAY > 0, loss(sampled[:, sample]), 0)
+    sampled += noise * rng.standard_normal(sampled.shape)
+
+    counts = []
+    for run in (0, 1):
+        ramps = ramp_index % 2 == run
+        codes = np.searchsorted(transitions + shift * run, sampled[ramps], side="right")
+        codes[:, 0] = CODES - 1
+        counts.append(np.bincount(codes[times[ramps] < PERIOD], minlength=CODES))
+    return counts[0], counts[1]
+
+
+def worst_error(estimated, known):
+    return np.nanmax(np.abs(estimated - known))
+
+
+@pytest.fixture(scope="module")
+def chip():
+    return converter()
+
+
+@pytest.fixture(scope="module")
+def quadratic_pair(chip):
+    return histograms(chip, QUADRATIC, TYPICAL_LOSS)
+
+
+@pytest.fixture(scope="module")
+def quadratic_result(quadratic_pair):
+    return estimator.estimate(*quadratic_pair, RAMPS, period=PERIOD)
+
+
+# The converter's own INL is a bow of 0.8 LSB, so an INL of the wrong sign or twice the size
+# misses these bounds. The ramp bows a plain histogram by 7 to 27 LSB, so a ramp correction
+# of half or twice the size, or of the wrong sign, misses them too. The shift's bound of
+# 0.05 LSB catches a shift of the wrong sign or twice the size.
+@pytest.mark.parametrize("ramp, loss, noise, bound", [
+    (QUADRATIC, NO_LOSS, 0.0, 0.1),
+    (QUADRATIC, TYPICAL_LOSS, 0.0, 0.1),
+    (CUBIC, TYPICAL_LOSS, 0.0, 0.1),
+    (QUADRATIC, SLOW_LOSS, 0.0, 0.1),
+    (CUBIC, SLOW_LOSS, 0.0, 0.1),
+    (QUADRATIC, TYPICAL_LOSS, NOISE, 0.4),
+    (CUBIC, TYPICAL_LOSS, NOISE, 0.4),
+    (CUBIC, SLOW_LOSS, NOISE, 0.4),
+], ids=["quadratic", "quadratic_loss", "cubic_loss", "quadratic_slow_loss", "cubic_slow_loss",
+        "quadratic_noise", "cubic_noise", "cubic_slow_loss_noise"])
+def test_known_inl_and_shift(chip, ramp, loss, noise, bound):
+    off, on = histograms(chip, ramp, loss, noise=noise)
+    known = endpoint_inl(chip)
+    result = estimator.estimate(off, on, RAMPS, period=PERIOD)
+    assert worst_error(estimator.code_density(off)[0], known) > 5
+    assert worst_error(result.inl, known) < bound
+    assert worst_error(result.dnl, np.append(np.diff(known), np.nan)) < bound
+    assert result.shift == pytest.approx(SHIFT, abs=0.05)
+    assert np.isnan(result.inl[0]) and np.isnan(result.dnl[0]) and np.isnan(result.dnl[-1])
+    assert result.inl[1] == 0 and result.inl[-1] == pytest.approx(0, abs=1e-9)
+
+
+def test_staircase_found(chip):
+    result = estimator.estimate(*histograms(chip, CUBIC, SLOW_LOSS, noise=0.0), RAMPS)
+    # the first track after the release sees the rest level, 0.4 LSB
+    assert result.step(0.4) == pytest.approx(SLOW_LOSS(0.4), rel=0.05)
+    assert result.phase == pytest.approx((HOLD - TRACK_DELAY) % 1, abs=0.01)
+
+
+def test_ramp_shape_recovered(chip):
+    result = estimator.estimate(*histograms(chip, QUADRATIC, noise=0.0), RAMPS)
+    times = np.linspace(2, 16, 8)
+    # the histogram's time starts one sample late: the first sample of a period reads the last ramp's peak
+    known = QUADRATIC(times + 1 - HOLD)
+    assert result.ramp(times) - result.ramp(times[0]) == pytest.approx(known - known[0], abs=0.1)
+
+
+def test_per_code_method_beside(chip, quadratic_result):
+    assert quadratic_result.per_code_shift == pytest.approx(SHIFT, abs=0.1)
+    assert worst_error(quadratic_result.per_code_inl, endpoint_inl(chip)) < 0.75
+    result = estimator.estimate(*histograms(chip, QUADRATIC, TYPICAL_LOSS, noise=0.0), RAMPS)
+    assert result.per_code_shift == pytest.approx(SHIFT, abs=0.01)
+    assert worst_error(result.per_code_inl, endpoint_inl(chip)) < 0.15
+
+
+def test_swapped_histograms_flip_the_shift(quadratic_pair, quadratic_result):
+    off, on = quadratic_pair
+    swapped = estimator.estimate(on, off, RAMPS, period=PERIOD)
+    assert swapped.shift == pytest.approx(-quadratic_result.shift, abs=1e-6)
+    assert swapped.per_code_shift < -9
+    assert swapped.inl[1:] == pytest.approx(quadratic_result.inl[1:], abs=1e-6)
+
+
+@pytest.mark.parametrize("noise, bound", [(0.0, 0.05), (NOISE, 0.3)])
+def test_linear_ramp_matches_code_density(chip, noise, bound):
+    off, on = histograms(chip, LINEAR, NO_LOSS, noise=noise)
+    result = estimator.estimate(off, on, RAMPS, period=PERIOD)
+    density = (estimator.code_density(off)[0] + estimator.code_density(on)[0]) / 2
+    assert worst_error(result.inl, density) < bound
+    assert worst_error(estimator.code_density(off)[0], endpoint_inl(chip)) < bound
+
+
+def test_other_shift_found(chip):
+    off, on = histograms(chip, QUADRATIC, TYPICAL_LOSS, shift=20.5, noise=0.0)
+    assert estimator.estimate(off, on, RAMPS).shift == pytest.approx(20.5, abs=0.05)
+
+
+def test_empty_histogram_refused(quadratic_pair):
+    off, on = quadratic_pair
+    with pytest.raises(estimator.EmptyHistogramError, match="no counts"):
+        estimator.estimate(np.zeros(CODES, dtype=int), on, RAMPS)
+    only_ends = np.zeros(CODES, dtype=int)
+    only_ends[[0, -1]] = 5 * RAMPS
+    with pytest.raises(estimator.EmptyHistogramError):
+        estimator.estimate(off, only_ends, RAMPS)
+
+
+def test_truncated_histogram_refused(quadratic_pair):
+    off, on = quadratic_pair
+    top_lost = off.copy()
+    top_lost[900:CODES - 1] = 0
+    with pytest.raises(estimator.TruncatedHistogramError, match="never reaches codes 900 to 1022"):
+        estimator.estimate(top_lost, on, RAMPS)
+    hole = on.copy()
+    hole[500] = 0
+    with pytest.raises(estimator.TruncatedHistogramError, match="code 500"):
+        estimator.estimate(off, hole, RAMPS)
+    with pytest.raises(estimator.TruncatedHistogramError, match="whole cycle"):
+        estimator.estimate(off, on, 100 * RAMPS)
+    with pytest.raises(estimator.TruncatedHistogramError, match="samples"):
+        estimator.estimate(off // 2, on // 2, RAMPS, period=PERIOD)
+    with pytest.raises(ValueError):
+        estimator.estimate(off, on, RAMPS, period=PERIOD + 1)
+
+
+def test_mismatched_histograms_refused(quadratic_pair):
+    off, on = quadratic_pair
+    with pytest.raises(estimator.MismatchedHistogramsError, match="length"):
+        estimator.estimate(off, on[:1000], RAMPS)
+    more = on.copy()
+    more[0] += 50
+    with pytest.raises(estimator.MismatchedHistogramsError, match="one ramp"):
+        estimator.estimate(off, more, RAMPS)
+    with pytest.raises(estimator.MismatchedHistogramsError, match="no shift"):
+        estimator.estimate(off, off, RAMPS)
+    with pytest.raises(estimator.HistogramError, match="1000 codes"):
+        estimator.estimate(off[:1000], on[:1000], RAMPS)
+    with pytest.raises(estimator.HistogramError, match="whole numbers"):
+        estimator.estimate(off + 0.5, on, RAMPS)
+
+
+def test_histograms_of_other_ramps_refused(chip):
+    off, _ = histograms(chip, QUADRATIC, TYPICAL_LOSS)
+    _, on = histograms(chip, lambda t: 1.1 * SLOPE * t * (1 - 0.003 * t), TYPICAL_LOSS)
+    with pytest.raises(estimator.MismatchedHistogramsError):
+        estimator.estimate(off, on, RAMPS)
+
+
+def test_histogram_file_round_trip(tmp_path, quadratic_pair):
+    path = tmp_path / "off.txt"
+    write_histogram(path, quadratic_pair[0], comment="shift_en low\nq 1939")
+    text = path.read_text()
+    assert text.startswith("# shift_en low\n# q 1939\n0 ")
+    assert np.array_equal(read_histogram(path), quadratic_pair[0])
+    path.write_text("# comment\n\n" + text.replace("\n5 ", "  # moved\n5 ", 1).replace("\n1 ", "\n1   ", 1))
+    assert np.array_equal(read_histogram(path), quadratic_pair[0])
+
+
+def test_histogram_file_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_histogram(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("garble, match", [
+    (lambda lines: lines[:3] + ["3 12 7"] + lines[4:], "not a 'code count'"),
+    (lambda lines: lines[:3] + ["3 x12"] + lines[4:], "not a 'code count'"),
+    (lambda lines: lines[:3] + ["3 12.0"] + lines[4:], "not a 'code count'"),
+    (lambda lines: lines[:3] + ["3 -12"] + lines[4:], "not a 'code count'"),
+    (lambda lines: lines[:3] + ["3"] + lines[4:], "not a 'code count'"),
+    (lambda lines: lines[:3] + ["code 3 count 12"] + lines[4:], "not a 'code count'"),
+    (lambda lines: lines + ["1024 0"], "not a 10-bit code"),
+    (lambda lines: lines + ["7 0"], "twice"),
+    (lambda lines: lines[:-1], "no line for code 1023"),
+    (lambda lines: [], "no line for code 0 and 1023 more"),
+])
+def test_histogram_file_garbled(tmp_path, quadratic_pair, garble, match):
+    path = tmp_path / "garbled.txt"
+    write_histogram(path, quadratic_pair[0])
+    path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
+    with pytest.raises(HistogramFileError, match=match):
+        read_histogram(path)
+
+
+def run_command(*args):
+    return subprocess.run([sys.executable, "-m", "selftest.estimate", *args], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_command_on_recorded_case(tmp_path):
+    off, on = (os.path.join(CASES, "selftest_%s.txt" % run) for run in ("off", "on"))
+    table = tmp_path / "table.txt"
+    done = run_command(off, on, "--ramps", str(RAMPS), "--period", "23+611/1939", "--out", str(table))
+    assert done.returncode == 0, done.stderr
+    shift = float(done.stdout.split()[1])
+    assert shift == pytest.approx(SHIFT, abs=0.05)
+    rows = np.loadtxt(table)
+    assert rows.shape == (CODES - 1, 5) and list(rows[[0, -1], 0]) == [1, 1023]
+    assert worst_error(rows[:, 1], endpoint_inl(converter())[1:]) < 0.4
+    printed = run_command(off, on, "--ramps", str(RAMPS))
+    assert printed.returncode == 0 and len(printed.stdout.splitlines()) > CODES
+
+
+def test_command_refuses(tmp_path):
+    off = os.path.join(CASES, "selftest_off.txt")
+    garbled = tmp_path / "on.txt"
+    garbled.write_text(open(os.path.join(CASES, "selftest_on.txt")).read().replace("\n17 ", "\n17 x", 1))
+    for args in ([off, str(garbled), "--ramps", str(RAMPS)],
+                 [off, str(tmp_path / "absent.txt"), "--ramps", str(RAMPS)],
+                 [off, off, "--ramps", str(RAMPS)],
+                 [off, os.path.join(CASES, "selftest_on.txt"), "--ramps", str(RAMPS), "--period", "23.3"]):
+        done = run_command(*args)
+        assert done.returncode != 0 and done.stderr.startswith("error: "), args
