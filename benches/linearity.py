@@ -22,6 +22,10 @@ def main():
     except (OSError, KeyError, ValueError, model.ModelError, params.ParamError) as error:
         print("linearity: %s" % error, file=sys.stderr)
         return 1
+    with open(os.path.join(workdir, "linearity_codes.txt"), "w") as handle:
+        handle.write("# code dnl_lsb inl_lsb (model, endpoint; nan where not defined)\n")
+        for code in range(1024):
+            handle.write("%d %.5f %.5f\n" % (code, dnl[code], inl[code]))
     worst_dnl = max(range(1, 1023), key=lambda code: abs(dnl[code]))
     worst_inl = max(range(1, 1024), key=lambda code: abs(inl[code]))
     print("linearity_worst dnl_code %d dnl %.4f inl_code %d inl %.4f"

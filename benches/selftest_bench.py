@@ -95,6 +95,10 @@ def main(argv):
     except (OSError, KeyError, ValueError, model.ModelError, params.ParamError) as error:
         print("selftest: %s" % error, file=sys.stderr)
         return 1
+    with open(os.path.join(workdir, "selftest_inl.txt"), "w") as handle:
+        handle.write("# code true_inl_lsb estimated_inl_lsb per_code_inl_lsb\n")
+        for code in range(1, 1024):
+            handle.write("%d %.5f %.5f %.5f\n" % (code, true_inl[code], result.inl[code], result.per_code_inl[code]))
     print("selftest_cycle ramps %d p %d period_us %.6f" % (ramps, p, 23 + p / ramps))
     print("selftest_worst code %d true_inl %.4f estimate %.4f" % (code, true_inl[code], result.inl[code]))
     print("samples_per_code = %.4g" % ((off[1:1023].sum() + on[1:1023].sum()) / 2 / 1022))
