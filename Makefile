@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all netlists logic gates layout layout-png run test signoff pytest ramp-pair crossings clean
+.PHONY: all netlists logic gates flow layout layout-png run test signoff pytest ramp-pair crossings clean
 
 all: netlists logic gates layout
 
@@ -44,6 +44,10 @@ build/gates/sar_ctrl_gates.spice: rtl/sar_ctrl.sv flow/synth.ys build/gates/sg13
 	ln -sfn $(STDCELL) build/gates/stdcell
 	TMPDIR=/tmp yosys -q -l build/gates/synth.log -s flow/synth.ys
 	@test -s $@
+
+# sar_ctrl through the kit's OpenROAD flow in build/flow, slow and fast corners
+flow:
+	python3 flow/run.py
 
 # signal pins of the kit's cells in the order of its SPICE, supplies left out
 build/gates/sg13g2_ports.v: $(STDCELL)/spice/sg13g2_stdcell.spice
