@@ -75,9 +75,7 @@ module logic_bench;
   bit         frame_dc;
   bit         frame_started;
   bit         frame_complete;
-  bit         restore_known = 1'b0;
   bit         frame_was_primed = 1'b0;
-  logic [9:0] restore_expected;
   logic [9:0] track_binary;
   logic [9:0] dout_held;
   logic [9:0] trials [32];
@@ -96,7 +94,6 @@ module logic_bench;
     running = 1'b0;
     frame_started = 1'b0;
     frame_complete = 1'b0;
-    restore_known = 1'b0;
     frame_was_primed = 1'b0;
     ramp_expected = 1'b0;
     ramp_history = 2'b00;
@@ -317,7 +314,7 @@ module logic_bench;
     #(3 * PERIOD + 40) rst_n = 1'b1;
 
     // codes 0 to 20 and the floor of the restore, shift off and on
-    for (int n = 0; n <= 34; n++) convert_pair(centre_uv(n));
+    for (int n = 0; n <= 38; n++) convert_pair(centre_uv(n));
 
     // the 5, 35, 65 and 95 % inputs
     convert_pair(40000);

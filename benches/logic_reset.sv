@@ -74,8 +74,8 @@ module logic_reset;
     shift_en = 1'b1;
     wait_cycles(40);
 
-    // asserted in the middle of a conversion, with ramp_rst high
-    wait_cycles(9);
+    // asserted in c9, in the middle of a conversion, with ramp_rst high
+    wait_cycles(13);
     #10 rst_n = 1'b0;
     #1 look("reset asserted");
     #20 ramp_clk = 1'b0;
