@@ -5,6 +5,8 @@ module logic_reset;
   localparam real PERIOD = 62.5;
   localparam int SEED = 7;
 
+  // The inputs hold their levels from before time zero, with no event at time
+  // zero, as under d_cosim. Only rst_n falls at time zero.
   logic        clk = 1'b0;
   logic        rst_n;
   logic        cmp = 1'b0;
@@ -28,9 +30,9 @@ module logic_reset;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // every output bit that is x or z counts once per look
+  // a look with any output bit at x or z counts once
   task automatic look(input string when);
-    logic [31:0] outputs;
+    logic [27:0] outputs;
     outputs = {sample, track, drive, level, cmpclk, ramp_rst, dout, valid};
     checks++;
     for (int i = 0; i < 28; i++) begin

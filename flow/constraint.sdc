@@ -26,7 +26,8 @@ set_output_delay -max [expr {$period / 2 - 5}] -clock clk -clock_fall -add_delay
 set_output_delay -min 0 -clock clk $outputs
 set_output_delay -min 0 -clock clk -clock_fall -add_delay $outputs
 
-set_load 0.02 $outputs
+# gates of the DAC drivers and switches with their wiring
+set_load 0.05 $outputs
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]
 
 set_timing_derate -early 0.95
