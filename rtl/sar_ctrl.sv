@@ -119,7 +119,6 @@ module sar_ctrl (
   // ramp reset
   logic ramp_clk_meta;
   logic ramp_clk_sync;
-  logic ramp_clear_n;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -132,15 +131,19 @@ module sar_ctrl (
   end
 
   // Asynchronous crossing: ramp_clk low clears ramp_rst at once through the
-  // flop's asynchronous clear, which puts the ramp's restart on the free
-  // phase of ramp_clk rather than on a clock edge. The set at c4 falling
-  // waits for the synchronised ramp_clk, so the clear is always released
-  // cycles before any set and the flop can neither go metastable nor pulse.
-  assign ramp_clear_n = rst_n & ramp_clk;
+  // gate below, which puts the ramp's restart on the free phase of ramp_clk
+  // rather than on a clock edge. The set at c4 falling waits for the
+  // synchronised ramp_clk, and the flop is cleared from that same copy, so
+  // no input of the flop moves near ramp_clk's edges. The flop is reset by
+  // rst_n alone, so it is known from the reset on whatever ramp_clk does.
+  logic ramp_set;
 
-  always_ff @(negedge clk or negedge ramp_clear_n) begin
-    if (!ramp_clear_n) ramp_rst <= 1'b0;
-    else if (cycle == 4'd4 && ramp_clk_sync) ramp_rst <= 1'b1;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) ramp_set <= 1'b0;
+    else if (!ramp_clk_sync) ramp_set <= 1'b0;
+    else if (cycle == 4'd4) ramp_set <= 1'b1;
   end
+
+  assign ramp_rst = ramp_set & ramp_clk;
 
 endmodule
