@@ -314,20 +314,30 @@ def restored_levels(code, vref):
     return levels
 
 
-def array_exchange(vs, code, weight, fixed, vref):
-    """Charge in coulombs that the sampled nets take from vs, from the restored code's levels, top plate held."""
+def array_exchange(vs, code, weight, fixed, top_fixed, vref):
+    """Charge in coulombs that the sampled nets take from vs at a track after a sample at the same vs.
+
+    The top plate sampled vcm with the sampled nets at vs and floated since, so the restored code
+    leaves it away from vcm by the code's residue. The track returns it to vcm as the nets reach
+    vs, and the groups' own charge is only the part of that residue that vtop's other
+    capacitance holds. The fixed loads swing from the restored levels to vs in full.
+    """
     levels = restored_levels(code, vref)
-    return sum((weight[group] + fixed[group]) * (vs - levels[group]) for group in SAMPLED)
+    swing = {group: vs - levels[group] for group in SAMPLED}
+    total = sum(weight.values()) + top_fixed
+    top_step = sum(weight[group] * swing[group] for group in SAMPLED) / total
+    return sum(weight[group] * (swing[group] - top_step) + fixed[group] * swing[group] for group in SAMPLED)
 
 
-def track_loss_values(text, weight, fixed, vref, levels_mv=TRACK_LEVELS_MV):
+def track_loss_values(text, weight, fixed, top_fixed, vref, levels_mv=TRACK_LEVELS_MV):
     """Charge per track taken from the ramp against vs, less the array's own exchange.
 
-    The charge measured over one frame holds the array's exchange from the restored code to vs
-    (weights and fixed loads of the sampled nets), which the model computes itself, and the
-    sampler's own loss: the boosted gates' charge drawn through the bootstrap plates, the refill
-    of vs after the charge that the falling gates pull from it, and the junctions of vs. Only
-    the latter is returned.
+    The charge measured over one frame at a steady vs holds the array's exchange from the
+    restored code to vs (array_exchange, which the model's charge equations give from the
+    weights, fixed loads and top_fixed), and the sampler's own loss: the boosted gates' charge
+    drawn through the bootstrap plates and their channels, and the refill of vs after the
+    falling gates pulled charge from it. Only the sampler's loss is returned. The step of vs from
+    one sample to the next charges vs's own capacitance, which ramp_cap carries.
     """
     rows = points(text, "track_point", ("vs", "code", "charge_fc"))
     found = sorted(round(1000 * vs) for vs, _, _ in rows)
@@ -337,7 +347,8 @@ def track_loss_values(text, weight, fixed, vref, levels_mv=TRACK_LEVELS_MV):
     for vs, code, charge_fc in sorted(rows):
         if code != int(code) or not 0 <= code <= 1023:
             raise ParamError("track: code %g is not a 10-bit code" % code)
-        losses.append((vs, 1e-15 * charge_fc - array_exchange(vs, int(code), weight, fixed, vref)))
+        exchange = array_exchange(vs, int(code), weight, fixed, top_fixed, vref)
+        losses.append((vs, 1e-15 * charge_fc - exchange))
     return losses
 
 
@@ -359,7 +370,8 @@ def track(corner, array_result=None):
                                replace=[(TRACK_LINE, line)])
 
     _side_by_side([lambda: run(0), lambda: run(1)])
-    losses = track_loss_values(logs[0] + logs[1], array_result["weight"], array_result["fixed"], corner.vref)
+    losses = track_loss_values(logs[0] + logs[1], array_result["weight"], array_result["fixed"],
+                               array_result["top_fixed"], corner.vref)
     worst = worst_loss(losses)
     return {"track_loss": losses,
             "figures": {"track_loss_worst_fc": 1e15 * worst[1], "track_loss_worst_v": worst[0]}}

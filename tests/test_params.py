@@ -140,17 +140,21 @@ def test_ramp_refuses_bad_sweeps():
 def test_array_exchange_known_answer():
     weight = dict.fromkeys(params.GROUPS, 0.0)
     fixed = dict.fromkeys(params.GROUPS, 0.0)
+    # half of vtop's capacitance is bit 9's, so half of its swing returns through vtop
     weight["b9"], fixed["b9"] = 1e-12, 0.1e-12
-    assert params.array_exchange(0.5, 512, weight, fixed, 0.8) == pytest.approx(1.1e-12 * (0.5 - 0.8))
-    assert params.array_exchange(0.5, 511, weight, fixed, 0.8) == pytest.approx(1.1e-12 * 0.5)
+    assert params.array_exchange(0.5, 512, weight, fixed, 1e-12, 0.8) == pytest.approx(-0.18e-12)
+    assert params.array_exchange(0.5, 511, weight, fixed, 1e-12, 0.8) == pytest.approx(0.30e-12)
+    # no other capacitance on vtop: the groups' charge cancels and only the fixed loads draw
+    assert params.array_exchange(0.5, 511, weight, fixed, 0.0, 0.8) == pytest.approx(0.05e-12)
     weight["b9"], fixed["b9"] = 0.0, 0.0
-    weight["offset"], weight["term"] = 8e-15, 1e-15
-    assert params.array_exchange(0.3, 0, weight, fixed, 0.8) == pytest.approx(8e-15 * -0.5 + 1e-15 * 0.3)
+    fixed["offset"], fixed["term"] = 8e-15, 1e-15
+    assert params.array_exchange(0.3, 0, weight, fixed, 1e-12, 0.8) == pytest.approx(8e-15 * -0.5 + 1e-15 * 0.3)
 
 
 def test_track_loss_known_answer():
     array = params.array_values(case("params_array.log"), 27)
-    losses = params.track_loss_values(case("params_track.log"), array["weight"], array["fixed"], 0.8)
+    losses = params.track_loss_values(case("params_track.log"), array["weight"], array["fixed"],
+                                      array["top_fixed"], 0.8)
     assert [vs for vs, _ in losses] == pytest.approx([0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.8])
     for vs, charge in losses:
         assert charge == pytest.approx(10e-15 + 20e-15 * vs, abs=0.01e-15)
@@ -160,10 +164,10 @@ def test_track_loss_refuses_missing_levels_and_bad_codes():
     array = params.array_values(case("params_array.log"), 27)
     with pytest.raises(params.ParamError, match="expected"):
         params.track_loss_values(without(case("params_track.log"), "track_point vs 0.45"),
-                                 array["weight"], array["fixed"], 0.8)
+                                 array["weight"], array["fixed"], array["top_fixed"], 0.8)
     with pytest.raises(params.ParamError, match="10-bit"):
         params.track_loss_values(case("params_track.log").replace("code 1023", "code 1024"),
-                                 array["weight"], array["fixed"], 0.8)
+                                 array["weight"], array["fixed"], array["top_fixed"], 0.8)
 
 
 def test_worst_loss_either_sign_either_order():
