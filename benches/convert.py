@@ -39,7 +39,7 @@ def transistor_run(workdir, header, netlist, root):
 
 
 def model_codes(by_input, workdir, root):
-    values = params.measure(MODEL_GROUPS, workdir, root=root)
+    values = params.run_groups(params.Corner.from_environment(), MODEL_GROUPS)[0]
     path = os.path.join(workdir, "model.params")
     params.write_params(path, values)
     inputs = os.path.join(workdir, "model_inputs.txt")

@@ -14,7 +14,7 @@ def main():
     try:
         workdir = os.environ["SIGNOFF_DIR"]
         root = os.getcwd()
-        values = params.measure(GROUPS, workdir, root=root)
+        values = params.run_groups(params.Corner.from_environment(), GROUPS)[0]
         path = os.path.join(workdir, "model.params")
         params.write_params(path, values)
         levels = model.transitions(model.run(path, "transitions", workdir, ["+quiet"], root=root))

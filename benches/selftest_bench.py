@@ -18,7 +18,7 @@ import params
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from selftest import estimator  # noqa: E402
 
-GROUPS = ("array", "comparator", "ramp", "track_loss", "vcm")
+GROUPS = ("array", "comparator", "ramp", "track", "vcm")
 SAMPLES_PER_CODE = 32
 CONVERSION = 1.0e-6
 NOISE_SEED = 5
@@ -77,9 +77,13 @@ def main(argv):
         workdir = os.environ["SIGNOFF_DIR"]
         vref = float(os.environ["SIGNOFF_VREF"])
         root = os.getcwd()
-        values = apply_case(params.measure(GROUPS, workdir, root=root), args.case)
+        values = apply_case(params.run_groups(params.Corner.from_environment(), GROUPS)[0], args.case)
         path = os.path.join(workdir, "model.params")
         params.write_params(path, values)
+        if "shift_drift" in values:
+            with open(path, "a") as handle:
+                handle.write("# model case: a shift that varies with the input, in LSB over the range\n")
+                handle.write("shift_drift %g\n" % values["shift_drift"])
         ramps, p = ramp_cycle(values, vref)
 
         levels = model.transitions(model.run(path, "transitions", workdir, ["+quiet"], root=root))

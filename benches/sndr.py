@@ -18,7 +18,7 @@ def main():
         workdir = os.environ["SIGNOFF_DIR"]
         vref = float(os.environ["SIGNOFF_VREF"])
         root = os.getcwd()
-        values = params.measure(GROUPS, workdir, root=root)
+        values = params.run_groups(params.Corner.from_environment(), GROUPS)[0]
         path = os.path.join(workdir, "model.params")
         params.write_params(path, values)
         # full scale less 2 % each side, so neither clamp is reached
