@@ -33,7 +33,7 @@ rhold vhold_src xsampler.vs 1e12
 * frames as sar_ctrl drives them, c0 falling at 0.2, 1.2 and 2.2 us, 100 ps edges
 * the run starts in a conversion with the top plate on vcm, so the operating point has no floating node
 vtrack track 0 pulse(0 {vdd} 0.2u 0.1n 0.1n 249.9n 1u)
-vsample sample 0 pulse({vdd} 0 0.21875u 0.1n 0.1n 781.15n 1u)
+vsample sample 0 pulse({vdd} 0 0.41875u 0.1n 0.1n 781.15n 1u)
 vdrive drive 0 pulse({vdd} 0 0.2u 0.1n 0.1n 281.15n 1u)
 vlvl12 lvl12 0 0
 vlvl11 lvl11 0 {vdd}
