@@ -134,13 +134,21 @@ def per_code(off, on):
     below_off = np.cumsum(off)
     below_on = np.cumsum(on)
     gap = below_off[WIDTHS] - (below_on[WIDTHS] - on[WIDTHS])
-    gamma = 0.5 * (1 / off[WIDTHS] + 1 / on[WIDTHS]) * gap
+    # a code without counts in one run takes the other run's slope, and a code
+    # without counts in both is missing (no width)
     with np.errstate(divide="ignore"):
-        share = 1 / (1 - gamma)
-    if not (np.all(share > 0) or np.all(share < 0)):
+        inverse = np.where(np.stack((off[WIDTHS], on[WIDTHS])) > 0,
+                           1 / np.stack((off[WIDTHS], on[WIDTHS])), np.nan)
+    seen = ~np.all(np.isnan(inverse), axis=0)
+    gamma = np.zeros(len(WIDTHS))
+    gamma[seen] = np.nanmean(inverse[:, seen], axis=0) * gap[seen]
+    with np.errstate(divide="ignore"):
+        share = np.where(seen, 1 / (1 - gamma), 0.0)
+    signs = np.sign(share[seen])
+    if not (np.all(signs > 0) or np.all(signs < 0)):
         raise MismatchedHistogramsError(
             "no shift between the histograms: the per-code slopes change sign at code %d"
-            % WIDTHS[np.argmax(np.sign(share) != np.sign(share[0]))])
+            % WIDTHS[seen][np.argmax(signs != signs[0])])
     shift = (CODES - 2) / share.sum()
     _check_shift(shift, "per-code")
 
@@ -204,18 +212,14 @@ def _check_histogram(counts, name, ramps, period):
     if counts.sum() == 0 or not inner.any():
         raise EmptyHistogramError("the %s histogram has no counts in codes 1 to 1022" % name)
 
-    empty = WIDTHS[inner == 0]
-    if empty.size:
-        reached = WIDTHS[inner > 0]
-        gaps = empty[(empty > reached[0]) & (empty < reached[-1])]
-        if gaps.size:
+    # A code with no count between codes that have counts is a missing code of the
+    # converter or a gap that the stimulus jumps, and both runs place it; only codes
+    # never reached at either end make a histogram truncated.
+    reached = WIDTHS[inner > 0]
+    for span in ((WIDTHS[0], reached[0] - 1), (reached[-1] + 1, WIDTHS[-1])):
+        if span[1] >= span[0]:
             raise TruncatedHistogramError(
-                "the %s histogram has no count at code %d between codes that have counts"
-                % (name, gaps[0]))
-        low = empty[empty < reached[0]]
-        span = (low[0], low[-1]) if low.size else (empty[0], empty[-1])
-        raise TruncatedHistogramError(
-            "the %s histogram never reaches codes %d to %d" % (name, span[0], span[1]))
+                "the %s histogram never reaches codes %d to %d" % (name, span[0], span[1]))
 
     # a whole cycle leaves every ramp's reset sample at code 0 and its peak at code 1023
     for code in (0, CODES - 1):

@@ -185,16 +185,24 @@ def test_truncated_histogram_refused(quadratic_pair):
     top_lost[900:CODES - 1] = 0
     with pytest.raises(estimator.TruncatedHistogramError, match="never reaches codes 900 to 1022"):
         estimator.estimate(top_lost, on, RAMPS)
-    hole = on.copy()
-    hole[500] = 0
-    with pytest.raises(estimator.TruncatedHistogramError, match="code 500"):
-        estimator.estimate(off, hole, RAMPS)
+    bottom_lost = on.copy()
+    bottom_lost[1:40] = 0
+    with pytest.raises(estimator.TruncatedHistogramError, match="never reaches codes 1 to 39"):
+        estimator.estimate(off, bottom_lost, RAMPS)
     with pytest.raises(estimator.TruncatedHistogramError, match="whole cycle"):
         estimator.estimate(off, on, 100 * RAMPS)
     with pytest.raises(estimator.TruncatedHistogramError, match="samples"):
         estimator.estimate(off // 2, on // 2, RAMPS, period=PERIOD)
     with pytest.raises(ValueError):
         estimator.estimate(off, on, RAMPS, period=PERIOD + 1)
+
+
+def test_a_code_without_counts_is_placed_not_refused(chip, quadratic_pair):
+    off, on = quadratic_pair
+    hole_off, hole_on = off.copy(), on.copy()
+    hole_off[500] = hole_on[500] = 0
+    result = estimator.estimate(hole_off, hole_on, RAMPS)
+    assert result.dnl[500] < -0.7
 
 
 def test_mismatched_histograms_refused(quadratic_pair):
