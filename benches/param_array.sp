@@ -90,12 +90,13 @@ foreach level 0.1 0.4 0.7
   ac lin 1 1e4 1e4
   let top_total = -imag(i(vptop)/v(xcore.vtop))/omega
   echo "array_top level $level total $&top_total"
-  foreach net b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt bo bs
+  foreach net b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt bo
     let weight = imag(i(vp$net)/v(xcore.vtop))/omega
     echo "array_weight $net level $level farad $&weight"
   end
   let ref_weight = imag(i(vpref)/v(xcore.vtop))/omega
   echo "array_top_to_ref level $level farad $&ref_weight"
+
   alter vptop acmag = 0
 
   * sampled nets and vs together, as at a track: each net's own load
@@ -115,11 +116,15 @@ foreach level 0.1 0.4 0.7
   end
   alter vpvs acmag = 0
 
-  * shift net alone, held by its own driver as well
+  * Shift net alone, held by its own driver as well. The driver takes part of
+  * the current that the top plate would send into the probe, so the weight is
+  * read at the top plate's probe against the net's own voltage.
   alter vpbs acmag = 1
   ac lin 1 1e4 1e4
   let load = -imag(i(vpbs)/v(xcore.vbs))/omega
   echo "array_load bs level $level farad $&load"
+  let weight = imag(i(vptop)/v(xcore.vbs))/omega
+  echo "array_weight bs level $level farad $&weight"
   alter vpbs acmag = 0
 
   * reference plate alone
