@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all netlists logic model gates flow layout layout-png plots run test signoff pytest ramp-pair crossings clean
+.PHONY: all netlists logic model gates flow layout layout-png plots selftest-cases run test signoff pytest ramp-pair crossings clean
 
 all: netlists logic model gates layout
 
@@ -79,13 +79,18 @@ signoff:
 pytest:
 	python3 -m pytest -q tests
 
-# outside CI: the datasheet's plots, from runs of the linearity, selftest and ramp benches;
+# outside CI: the datasheet's plots, from runs of the linearity, selftest_cases and ramp benches;
 # a run whose row fails still leaves its data, so the status of signoff sim is not taken
 plots: all
 	-signoff sim signoff/chramp.toml linearity --corner tt --samples 0
-	-signoff sim signoff/chramp.toml selftest --corner tt
+	-signoff sim signoff/chramp.toml selftest_cases --corner tt
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/chramp.toml ramp --corner $$corner -j 3 || true; done
 	python3 benches/plots.py doc
+
+# outside CI: the self-test's model cases (shift of 10.05 LSB, 3 sigma of offset each way,
+# a drifting shift), each with the bottom-plate nets balanced
+selftest-cases: all
+	signoff sim signoff/chramp.toml selftest_cases --corner tt
 
 # outside CI: the whole converter digitising its own ramp, shift off and on
 ramp-pair: all
