@@ -62,12 +62,11 @@ build/gates/sg13g2_ports.v: $(STDCELL)/spice/sg13g2_stdcell.spice
 	  for (i = 3; i <= NF; i++) if ($$i != "VDD" && $$i != "VSS") pins = pins (pins == "" ? "" : ", ") $$i; \
 	  if (pins != "") printf "(* blackbox *)\nmodule %s (%s);\n  inout %s;\nendmodule\n", $$2, pins, pins }' $< > $@
 
-# main job: the whole converter at typical, codes against the designed transfer.
-# signoff sim also judges model_agreement, whose model is not built yet, so its
-# status is printed but not taken; the table fails when the run left no codes.
+# main job: the whole converter and the model at typical, codes against the
+# designed transfer; the table fails when the run left no codes
 RUN_LOG := build/signoff/chramp.sim.convert/spec/convert/tt
 run: all
-	-signoff sim signoff/chramp.toml convert --corner tt --samples 0
+	signoff sim signoff/chramp.toml convert --corner tt --samples 0
 	SIGNOFF_DIR=$(RUN_LOG) python3 benches/figures.py table
 
 test: all signoff pytest

@@ -2,7 +2,8 @@
 """Convert: the whole converter at the DC inputs (benches/convert.sp), then the model at the same inputs.
 
 Mismatch samples stay transistor runs. The model and its parameter runs are made on the
-nominal run of each corner only, where model_agreement reads them.
+nominal run of each corner only, where model_agreement reads them. The model takes the
+comparator's offset from the decisions of the transistor run itself.
 """
 
 import os
@@ -14,7 +15,7 @@ import model
 import params
 
 DECK = os.path.join("benches", "convert.sp")
-MODEL_GROUPS = ("array", "comparator", "vcm")
+MODEL_GROUPS = ("array", "noise", "vcm")
 
 
 class ConvertError(Exception):
@@ -38,8 +39,9 @@ def transistor_run(workdir, header, netlist, root):
     return text
 
 
-def model_codes(by_input, workdir, root):
+def model_codes(by_input, offset, workdir, root):
     values = params.run_groups(params.Corner.from_environment(), MODEL_GROUPS)[0]
+    values["offset"] = offset
     path = os.path.join(workdir, "model.params")
     params.write_params(path, values)
     inputs = os.path.join(workdir, "model_inputs.txt")
@@ -60,7 +62,8 @@ def main():
         values = figures.convert_figures(text, vref_uv)
         if nominal:
             transistor = figures._codes_by_input(text)
-            codes = model_codes(transistor, workdir, root)
+            # the comparator's offset is the one its own decisions bracket in this run
+            codes = model_codes(transistor, 1e-3 * values["offset_mv"], workdir, root)
             for vin_uv in sorted(codes):
                 print("convert_model vin_uv %d codes %s transistor %s" % (
                     vin_uv, " ".join(map(str, codes[vin_uv])), " ".join(map(str, transistor[vin_uv]))))

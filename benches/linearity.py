@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Linearity: the model's static transfer, with the array's weights and the comparator's offset of this run."""
+"""Linearity: the model's static transfer, with the array's weights of this run.
+
+The comparator's offset moves every transition alike and leaves endpoint DNL and INL
+unchanged, so no offset run is made and the model's offset is zero.
+"""
 
 import os
 import sys
@@ -7,7 +11,7 @@ import sys
 import model
 import params
 
-GROUPS = ("array", "comparator")
+GROUPS = ("array",)
 
 
 def main():
@@ -30,7 +34,6 @@ def main():
     worst_inl = max(range(1, 1024), key=lambda code: abs(inl[code]))
     print("linearity_worst dnl_code %d dnl %.4f inl_code %d inl %.4f"
           % (worst_dnl, dnl[worst_dnl], worst_inl, inl[worst_inl]))
-    print("offset_mv = %.4g" % (values["offset"] * 1e3))
     print("dnl_lsb = %.4g" % abs(dnl[worst_dnl]))
     print("inl_lsb = %.4g" % abs(inl[worst_inl]))
     return 0

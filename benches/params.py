@@ -202,8 +202,42 @@ def array_values(text, temp):
                         "sample_noise_uv": 1e6 * sample_noise}}
 
 
+def driven_weights(text, weight, vref):
+    """The weight that each level bit moves: every net's capacitance to vtop times its swing.
+
+    A driver that misses its level, or drives another group's net, shows here and not in
+    the ac probes, which hold every net themselves.
+    """
+    nets = list(NETS.values())
+    swings = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "drive_swing":
+            continue
+        if len(words) != 6 or words[2] != "net" or words[4] != "volt" or words[1] not in nets \
+                or words[3] not in nets:
+            raise ParamError("drive: garbled line: %r" % line)
+        key = (words[1], words[3])
+        if key in swings:
+            raise ParamError("drive: swing of %s under level %s given twice" % (key[1], key[0]))
+        swings[key] = _finite(words[5], line)
+    if len(swings) != len(nets) ** 2:
+        raise ParamError("drive: %d swings, expected %d" % (len(swings), len(nets) ** 2))
+    driven = {}
+    for group in GROUPS:
+        level = NETS[group]
+        charge = sum(weight[other] * swings[(level, NETS[other])] for other in GROUPS)
+        driven[group] = _positive("driven weight " + group, charge / vref)
+    return driven
+
+
 def array(corner):
-    return array_values(simulate(corner, "array", "param_array.sp", "param_array"), corner.temp)
+    values = array_values(simulate(corner, "array", "param_array.sp", "param_array"), corner.temp)
+    driven = driven_weights(simulate(corner, "array", "param_drive.sp", "param_drive"), values["weight"],
+                            corner.vref)
+    values["figures"]["driven_over_probed_b9"] = driven["b9"] / values["weight"]["b9"]
+    values["weight"] = driven
+    return values
 
 
 # comparator
@@ -257,6 +291,11 @@ def comparator(corner):
     noise["offset"] = offset
     noise["figures"].update(offset_mv=1e3 * offset, plates_mv=1e-3 * plates[0][0])
     return noise
+
+
+def noise(corner):
+    """The comparator's noise alone, for benches that take no offset from the parameter runs."""
+    return noise_values(simulate(corner, "noise", "param_noise.sp", "param_noise"), corner.temp)
 
 
 # ramp
@@ -568,8 +607,8 @@ def read_params(path, required=KEYS):
 
 # driver
 
-RUNS = {"array": array, "comparator": comparator, "ramp": ramp, "vcm": vcm}
-ORDER = ("array", "comparator", "ramp", "track", "vcm")
+RUNS = {"array": array, "comparator": comparator, "noise": noise, "ramp": ramp, "vcm": vcm}
+ORDER = ("array", "comparator", "noise", "ramp", "track", "vcm")
 
 
 def run_groups(corner, names):

@@ -7,7 +7,7 @@ import sys
 import model
 import params
 
-GROUPS = ("array", "comparator")
+GROUPS = ("array", "noise")
 SAMPLES = 2048
 CYCLES = 1021
 SAMPLE_RATE = 1.0e6

@@ -82,3 +82,24 @@ Second conversion at 95 % of full scale high at ss_cold (open)
 
 Ramp top under 0.83 V at ss_cold
    In the CI run of 2026-12-23 the shortest ramp at ss_cold reached 0.826 V before its reset, against the project row's 0.83 V, because every self-test track now takes up to 90 fC from it (track_charge bench at ss_cold). The ramp mirror's output device is now 17/64 of the reference's units, 1.33 uA in place of 1.25 uA, and `signoff sim signoff/chramp.toml ramp --corner ss_cold` (2026-12-23) gives 0.865 V. The ramp is 6 % faster at every corner.
+
+Model's self-test histograms refused (open)
+   The selftest bench at tt (model with the parameter runs of the extracted array and the schematic blocks, 2026-12-23) gave histograms with empty codes and codes holding up to ten times the mean, and the estimator refused them with 2.38 LSB rms left over its fit. The cause is the bottom-plate nets' capacitance to fixed nodes: 267 fF for bit 9 (0.52 fF a unit) but 8.5 fF for bit 0 (8.5 fF a unit), mostly the estimated 7 fF bus of each group and the junctions of its driver and input switch. At every self-test track each net swings from its restored level to vs, so the charge that the ramp gives or takes follows the previous code's bits, and the sampled ramp jumps by up to about 3 LSB with the code. Model cases on the same parameters put the remedy in numbers: with every binary net in proportion to its weight at bit 9's ratio the estimate lies within 0.40 LSB of the model's INL, with the small groups' buses at 2 fF and 0.87 pF of trim on bits 9 to 4 within 0.70 LSB, and with 7 fF buses and the same trim within 2.0 LSB. The nets must agree with their weights to about 1 fF, which needs the core's layout (short buses for the small groups) and trim capacitance on the large nets, with more ramp current for the larger load. It is not built, and selftest_error stands in signoff/pending.
+
+Shift group's weight read low by its own driver
+   The first parameter runs gave the shift group 66.65 fF, 9.66 units, while the shift bench measured a mean shift of 10.00 LSB. The array's probe read each group's current from the top plate, and the shift net, unlike the others, is held by its driver in the hold, which took 3.4 % of that current. With a shift of 9.66 code widths the model's shifted run restored one code low at a third of its samples (case D2 of the design review). The weight is now read at the top plate's probe against the shift net's own voltage and comes out at 68.95 fF, 10.0 units.
+
+Ramp reset unknown until the first falling clock edge
+   The Icarus reset test found ramp_rst unknown from time zero to the first falling edge of clk with ramp_clk low from the start, as under d_cosim, which passes no event for an input that keeps its first value. Its flop was cleared through rst_n & ramp_clk, whose asynchronous clear never fired without an edge. The flop is now reset by rst_n alone and cleared from the synchronised ramp_clk, and ramp_rst is its output gated by ramp_clk, so the reset still ends on ramp_clk's fall. ramp_clk must now stay low for at least three clock cycles between resets.
+
+Track-charge bench opened the plates early
+   benches/track_charge.sp opened the top-plate and reference-plate switches 0.22 us into the frame in place of 0.42 us, so the top plate floated for most of every track. The figures of bootstrap_charge in the earlier pending list came from that bench. The parameter runs' track group uses the right timing, and the bench is mended.
+
+Model's ramp started on the clock edge before its release
+   The first model took ramp_rst's fall at the next update but integrated the ramp from the previous clock edge, so releases fell on 32 phases of the frame and the histograms of 101 ramps held 3, 0, 3, 0 counts a code. The model now keeps the reset's and ramp_en's states from its last update and advances to the event before it takes the new ones.
+
+Top plate's parasitic over its budget
+   The parameter runs give 387 fF from the top plate to fixed nodes at tt (the comparator's 64 um input pair, the top-plate switch and the extraction), 5.9 % of C_I against the plan's 5 %. It shrinks every difference at the comparator's input by about 5 %, and leaves the transfer unchanged because the sampled input and the DAC see it alike. The model holds it. No row reads it.
+
+Model's weights blind to the drivers
+   The parameter runs first took each group's weight from ac probes that hold every bottom-plate net, so a driver wired to the wrong net, or short of its level, left the model unchanged. A slip that crossed the drivers of bits 5 and 6 moved the transistor codes by 32 LSB and the model's by nothing. The weights are now the charge that each level bit moves through its own driver: every net's swing under that bit times the net's capacitance to the top plate. A first version read the top plate's step with the plate floating, and the comparator's input capacitance, which changes with the top plate's level, gave bit 4 a weight 3.7 % low. A second read the nets' swings 20 ns after each step, when the drivers of bits 5 and 4 had reached only 97.5 % and 96 % of VREF. The swings are now read 100 ns after each step, and the weights agree with the probes' within 0.1 %. The DAC's settling in the 31 ns of a conversion step is not measured by any bench.

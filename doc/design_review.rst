@@ -16,12 +16,12 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - Run-dependent charge on the bottom-plate nets: in the shifted run the ramp charged the excess net capacitance to VREF, and an overlap of input switches and drivers added charge of opposite sign.
      - serious
      - After the last decision the array is restored (shift units to ground, binary units to max(min(D + 10 shift_en, 1023), 10)). The input switches open at c4 falling and the drivers take their levels at c5 rising.
-     - Restore and drive timing in rtl/sar_ctrl.sv, run in the convert bench in CI and in tests/cases/logic_cosim.sp by hand (not in CI). The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) shows the two runs' samples 0.29 to 0.33 mV apart after the first conversion, a finding still open in doc/design_notes.rst. The logic bench and selftest are not yet covered.
+     - Restore and drive timing in rtl/sar_ctrl.sv. The logic bench (benches/logic.py, row logic_bench, in CI) checks the restored state at every c0 rising edge, for shift_en low and high and for codes 0 to 20 and 1013 to 1023, on the RTL and on the gate netlist, and the planted slip restore_without_floor fails it (42 failures). The model carries each bottom-plate net's capacitance to fixed nodes from the parameter runs into both runs, and the selftest row shows the residue: see array_pattern_charge in signoff/pending. The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) is recorded in doc/design_notes.rst.
    * - R2
      - The shift's constancy had no budget beyond the top-plate spread.
      - serious
      - The shift bench prints the mean shift beside the spread.
-     - shift bench: rows shift_spread and shift_mean (project row, 10 +/- 0.5 LSB). The model case with a drifting shift is not yet covered.
+     - shift bench: rows shift_spread and shift_mean (project row, 10 +/- 0.5 LSB). The model case with the shift drifting by 0.2 LSB over the range is run by make selftest-cases (selftest_cases bench, balanced-nets case, recorded in the README); it cannot run on the built array because the estimator refuses the nominal histograms (signoff/pending, selftest_error).
    * - R3
      - A passive VCM coupled the restart step into the ramp.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - Samples at the ramp's reset edge landed in used codes.
      - serious
      - sar_ctrl starts the reset at c4 falling and ramp_clk's fall ends it asynchronously; the reset switch is about 95 Ohm (tau 2.9 ns at ss_cold with the array).
-     - ramp_block bench (reset_tau_ns, run by hand, no row) and tests/cases/logic_cosim.sp (run by hand, not in CI). The logic bench assertion is not yet covered.
+     - ramp_block bench (reset_tau_ns, no row) and the parameter runs (reset_tau 1.6 ns at tt). The logic bench asserts that the ramp reset starts only at c4 falling while the synchronised ramp_clk is high, ends within 1 ns of ramp_clk falling, and never overlaps the start of a track (row logic_bench, in CI). The model releases the ramp with the RTL's own ramp_rst.
    * - R6
      - Ramp rest level against the first transition.
      - moderate
      - 8 offset units (code 1 at 7.0 mV); rest level at most 0.5 mV.
-     - Ramp bench, row ramp_floor: -0.33 to -0.15 mV at the release over tt, ss_cold and ff_hot in the CI run of 2026-12-22 (schematic). The model at +/- 3 sigma offset is not yet covered.
+     - Ramp bench, row ramp_floor. The model at +/- 3 sigma of comparator offset (1 mV taken as sigma, above the 0.69 mV of the offset bench at ff_hot) is run by make selftest-cases on the balanced-nets case; see the README.
    * - R7
      - Over-range stress on the boosted gate and the top plate.
      - moderate
@@ -51,7 +51,7 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - Noise and samples per code against the estimator row.
      - moderate
      - Comparator noise budget of 120 uV.
-     - Not yet covered (pending sndr_bench, estimator).
+     - The comparator's noise is estimated from .noise in the parameter runs of the selftest and sndr benches (135 uV at tt, 175 uV at ff_hot, over the 120 uV budget, pending comparator_noise), and the model's selftest runs at every corner in CI with it and the sampled plates' kT/C, at about 32 samples per code (q set at each corner). 64 samples per code is not run.
    * - R9
      - Dead parts passing rows.
      - moderate
@@ -71,17 +71,17 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - The ramp's charge into VCM puts a kink of about 1 LSB in the first 60 codes.
      - serious
      - While ramp_en is high, VCM gets parallel legs of about 2.2 kOhm each, so about 1.9 kOhm a leg.
-     - Ramp pair (make ramp-pair, no row). In its run (schematic, tt, 2026-12-22) VCM sits 0.08 mV above its rest level at the first sample after a restart and 0.63 to 0.65 mV at the later ones, against the 3 to 4 mV of the plan, so the step that reaches the ramp is about 0.14 mV (0.2 LSB). The model's VCM impedance is not yet covered (pending model).
+     - The model holds VCM's resistance and decoupling in both modes from the parameter runs (5.8 kOhm and 0.93 kOhm with 50.6 pF at tt), with the top plate, the reference plate and the array's charge exchange on VCM at every track. In the ramp pair (make ramp-pair, schematic, tt, 2026-12-22) VCM sat 0.63 to 0.65 mV above its rest level at the later samples.
    * - C2
      - The bootstrap charge taken at each track breaks the interleaved ramps into a sawtooth.
      - serious
      - The case holds. Attempt 1 grounded the bootstrap plate only after the boosted gate had fallen. Attempt 2 ordered the turn-off (gate released, gate low, top plate recharged, bottom plate grounded last) and attempt 3 gave Ms its own early pull-down, which added stress and was reverted. The stress fixes then slowed the gate's fall again. What remains is carried into the model and fitted by the estimator.
-     - track_charge bench (no row), which now runs the sampler with the array, the drivers and the comparator's inputs and splits the charge by path, and the ramp bench (row ramp_phase, pending with its three attempts). Its figures at each corner stand in signoff/pending (bootstrap_charge) and in the README. The model and estimator parts are not yet covered.
+     - The track group of the parameter runs measures the charge each self-test track takes from the ramp besides the array's exchange, against vs (17 to 39 fC at tt, up to 68 fC at ff_hot), the model takes it from the ramp at every track, and the estimator fits it as a staircase with its phase and a step linear in the ramp's level (tests/test_estimator.py, cases up to the slow corner's 90 fC). The ramp bench's row ramp_phase stays pending with its three attempts.
    * - C3
      - A slope change of 0.01 % between the two runs gives 1.3 LSB of INL error.
      - serious
      - Interleave the two runs by toggling shift_en at every ramp reset.
-     - Not yet covered. The rule stands in signoff/pending (interleaved_runs) with the selftest bench, model and estimator that will carry it.
+     - The model's selftest interleaves the runs (shift_en toggled while ramp_clk is high, once a ramp) and drifts the ramp's slope by 0.01 % from the first ramp to the last, in the selftest bench at every corner in CI. The estimator's tests run interleaved histograms.
    * - C4
      - Leakage from vs into a live vin pin changes the ramp between the runs.
      - serious
@@ -91,24 +91,24 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - At the ramp's rest level the shifted run's code clamps at 0, so its restore left 10 units on VREF that the other run did not, and its ramps started 0.3 to 0.6 LSB high.
      - serious
      - Both runs restore max(min(D + 10 shift_en, 1023), 10).
-     - rtl/sar_ctrl.sv; tests/cases/logic_cosim.sp (run by hand, not in CI) checks the restore of codes 5 and 0 at 10. The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) gives the two runs within 0.2 uV at the first three samples after a restart, against 329 uV before. The logic bench's comparison of the restored states for inputs from 0 to 20 LSB is not yet covered.
+     - rtl/sar_ctrl.sv. The logic bench compares the restored states with shift_en low and high for codes 0 to 20 (row logic_bench, in CI). The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) gives the two runs within 0.2 uV at the first three samples after a restart, against 329 uV before. The floor leaves one step at the first track after a release, which stands in signoff/pending (first_track_step).
    * - D2
      - The restore is one code off unless the shift is exactly 10 code widths, so the shifted ramp drifts from the other.
      - serious
      - The model runs both runs with the RTL's own restore, and a case with a shift of 10.05 LSB must hold selftest.
-     - Not yet covered (pending model). The ramp pair after the D1 fix shows the shifted run 26 to 31 uV lower from the fourth sample on, the size of one unit's residue.
+     - The model runs both runs with the RTL's own restore and the parameter runs' charge exchange. The case with a shift of 10.05 LSB is run by make selftest-cases on the balanced-nets case (recorded in the README). The parameter runs first read the shift group's weight 3.4 % low, because its driver shared the probe's current (design notes).
    * - D3
      - CI time with mismatch, extraction and the model.
      - serious
      - The supply bench runs under 8 CPU-minutes. The layout fault is caught by lvs, which reruns no simulation.
-     - The README records each bench's CPU time and the whole run's. The model's parameter runs are not yet built.
+     - The model and its parameter runs are made only where a row reads them: on the nominal convert run of each corner (model_agreement), in the linearity, selftest and sndr benches. The README records each bench's CPU time and the whole run's.
    * - D4
      - Histograms miss phases at 32 samples per code.
      - moderate
      - Each histogram holds exactly one whole cycle of q ramps, q odd, with a ramp period of (23 + p/q) us.
-     - Not yet covered (pending selftest).
+     - The selftest bench sets q odd for about 32 samples per code at each corner, p coprime to q, and each histogram holds exactly q ramps after a discarded first period (benches/selftest_bench.py, model/model_bench.sv).
    * - D5
      - A layout patch cannot stand for the circuit fault that must move a model figure, and one MSB unit moved stays inside LVS's 1 % tolerance.
      - moderate
      - The layout slip moves a unit of a group of 64 units or fewer. The model fault is a schematic slip.
-     - Layout fault unit_on_neighbour_bus in signoff/cdac.toml, a unit of bit 4 on the bit-5 line, caught by lvs (16 against 15 units, 32 against 33). The model fault is not yet covered (pending fault_model).
+     - Layout fault unit_on_neighbour_bus in signoff/cdac.toml, a unit of bit 4 on the bit-5 line, caught by lvs (16 against 15 units, 32 against 33). The circuit fault drivers_crossed (the drivers of bits 5 and 6 on each other's nets in the dacdrv schematic) reaches the model through the parameter runs, which read the charge that each level bit moves through its own driver, and moves linearity.dnl_lsb to 32 LSB at tt: it is caught by dnl. In a run of the convert bench on the same slip (tt, 2026-12-23), model_diff_lsb was 32 LSB before the model took its weights through the drivers.

@@ -278,3 +278,42 @@ def test_file_refuses_missing_duplicate_nonfinite_and_garbled():
 def test_file_missing_raises(tmp_path):
     with pytest.raises(OSError):
         params.read_params(str(tmp_path / "none.params"))
+
+
+DRIVE_NETS = ("b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bt", "bo", "bs")
+DRIVE_GROUPS = ("b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "term", "offset", "shift")
+
+
+def drive_log(target=None):
+    """Swings of every net under every level; by default each level moves its own net by 0.8 V."""
+    target = target or {net: net for net in DRIVE_NETS}
+    return "".join("drive_swing %s net %s volt %.6f\n" % (level, net, 0.8 if target[level] == net else 0.0)
+                   for level in DRIVE_NETS for net in DRIVE_NETS)
+
+
+def test_driven_weights_known_answer_and_crossed_drivers():
+    weight = {group: 1e-15 * (index + 1) for index, group in enumerate(DRIVE_GROUPS)}
+    driven = params.driven_weights(drive_log(), weight, 0.8)
+    assert driven == pytest.approx(weight)
+    half = drive_log().replace("drive_swing b9 net b9 volt 0.800000", "drive_swing b9 net b9 volt 0.400000")
+    assert params.driven_weights(half, weight, 0.8)["b9"] == pytest.approx(0.5e-15)
+    crossed = dict((net, net) for net in DRIVE_NETS)
+    crossed["b5"], crossed["b6"] = "b6", "b5"
+    swapped = params.driven_weights(drive_log(crossed), weight, 0.8)
+    assert swapped["b5"] == pytest.approx(weight["b6"])
+    assert swapped["b6"] == pytest.approx(weight["b5"])
+
+
+def test_driven_weights_refuse_missing_dead_or_garbled_swings():
+    weight = {group: 1e-15 for group in DRIVE_GROUPS}
+    text = drive_log()
+    with pytest.raises(params.ParamError):
+        params.driven_weights(without(text, "drive_swing b3 net b2"), weight, 0.8)
+    with pytest.raises(params.ParamError):
+        params.driven_weights(text.replace("drive_swing b3 net b3 volt 0.800000", "drive_swing b3 net b3 volt 0.000000"),
+                              weight, 0.8)
+    with pytest.raises(params.ParamError):
+        params.driven_weights(text.replace("drive_swing b3 net b3 volt 0.800000", "drive_swing b3 net b3 volt x"),
+                              weight, 0.8)
+    with pytest.raises(params.ParamError):
+        params.driven_weights(text + "drive_swing b3 net b3 volt 0.8\n", weight, 0.8)

@@ -1,0 +1,167 @@
+chramp datasheet
+================
+
+chramp is a 10-bit, 1 MS/s successive-approximation ADC for IHP SG13G2, built from sg13_lv devices only. A bootstrapped NMOS switch samples the input onto the bottom plates of a binary array of 1042 cap_cmim units, and a preamplified StrongARM comparator and the SAR logic convert it in 16 cycles of a 16 MHz clock. The converter carries its own linearity self-test: a current-source ramp on the chip is converted with a shift of 10 LSB switched in and out at every ramp, and the two code histograms give INL and DNL without a precise stimulus.
+
+The designed transfer is
+
+    D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 1023)
+
+so one LSB is VREF/1032 (0.775 mV at VREF = 0.8 V). Code 1 starts at 6.98 mV and code 1023 at 0.7992 V with shift_en low.
+
+The circuit has no feedback amplifier and no self-biased block. The bias comes from the bench's current into a diode, and the VCM level from a resistive divider, so no stability or start-up figure applies.
+
+Design
+------
+
+The array holds 1023 binary units (bits 9 to 0), one termination unit, 8 offset units and 10 shift units of 2 x 2 um cap_cmim, with a ring of dummies. While tracking, the binary, termination and offset units have their bottom plates on the sampler's inner node and the top plate sits on VCM. The sampling instant is the opening of the top-plate switch. In conversion the termination unit goes to ground, the offset units to VREF, the shift units to VREF when shift_en was high at the start of the track, and the SAR sets the binary units.
+
+After the last decision the array is restored with the top plate still open: the shift units return to ground and the binary units take max(min(D + 10 shift_en, 1023), 10). Both self-test runs then start every track from the same state, and each sample draws only the charge of the input's step from the ramp.
+
+The comparator's second input is a reference plate of about 2.2 pF sampled from VCM by a switch opened on the same edge as the top-plate switch, so an error of VCM at the sampling instant reaches both inputs.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - range
+     - function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - analog and logic supply
+   * - vin
+     - analog in
+     - 0 to 0.8 V
+     - converter input (bench source 1 kOhm with 2 pF)
+   * - vref
+     - analog in
+     - 0.8 V
+     - reference (bench source 10 Ohm and 1 nH)
+   * - ibias
+     - analog in
+     - 5 uA
+     - bias current into a diode-connected NMOS
+   * - clk
+     - digital in
+     - 16 MHz
+     - conversion clock, both edges used
+   * - rst_n
+     - digital in
+     -
+     - asynchronous reset, active low
+   * - shift_en
+     - digital in
+     -
+     - shift units to VREF during conversion
+   * - ramp_en
+     - digital in
+     -
+     - self-test: ramp on and connected to the sampler, vin isolated
+   * - ramp_clk
+     - digital in
+     - 42.9 kHz
+     - ramp held at ground while high
+   * - dout[9:0]
+     - digital out
+     -
+     - code
+   * - valid
+     - digital out
+     -
+     - high for one cycle when dout updates
+
+Modes
+-----
+
+With ramp_en low the converter samples vin. The ramp mirror is off and the ramp rests at ground.
+
+With ramp_en high two series switches isolate vin from the sampler's inner node, with their midpoint clamped to ground, and a third switch joins the ramp to that node. The source on vin may stay connected. VCM gets parallel divider legs, which cut its resistance from about 5.8 kOhm to 0.93 kOhm (parameter runs at tt), so the ramp's charge barely moves it. The ramp's peak, up to VDD - 0.1 V, reads 1023.
+
+Frame timing
+------------
+
+A conversion takes 16 cycles (c0 to c15) of 62.5 ns, and the frame runs freely after reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - action
+   * - c0 rising
+     - the array is restored; dout and valid update
+   * - c0 falling
+     - track starts (top and reference plates on VCM, input switches closed); shift_en is captured
+   * - c4 rising
+     - top-plate and reference-plate switches open: the sampling instant
+   * - c4 falling
+     - input switches open; a pending ramp reset starts
+   * - c5 rising
+     - termination, offset, shift and MSB units take their levels
+   * - c6 to c15 rising
+     - the comparator fires
+   * - c6 to c15 falling
+     - a bit is set and the DAC settles for 31 ns
+
+Tracking lasts 219 ns. The ramp reset starts at the first c4 falling edge while the synchronised ramp_clk is high, so it never overlaps a track, and ends when ramp_clk falls, asynchronously. ramp_clk must stay low for at least three clock cycles between resets.
+
+Self-test procedure
+-------------------
+
+1. Hold ramp_en high and run ramp_clk with a high time of 3 us and a period of (23 + p/q) us, with q odd and p coprime to q. The first ramp period after ramp_en rises is discarded.
+2. Toggle shift_en once a ramp, while ramp_clk is high and at least 0.25 us before it falls. The first track of the new ramp then captures it.
+3. Sort the codes of each ramp into the histogram of its shift_en. Each histogram must hold exactly one whole cycle of q ramps, so every release phase is present once. Choose q for about 32 samples per code, about 61 times the ramp's step per conversion in LSB (q = 2135 at typical).
+4. Run the estimator on the two histogram files:
+
+   ::
+
+      python3 -m selftest.estimate OFF.txt ON.txt --ramps Q --period 23+P/Q
+
+   Each file holds one line `code count` for every code 0 to 1023. The command prints the shift, the largest |INL| and |DNL| from the ramp fit and from the per-code method, the samples per code, the fit's residual and the staircase found, and then INL and DNL of every code. It refuses empty, truncated or mismatched histograms, and histograms that do not fit one ramp shifted by a constant (more than 1 LSB rms left over).
+
+The estimator fits the sampled ramp in time as a fourth-order polynomial plus a staircase of one step per conversion, whose phase it searches and whose step is linear in the ramp's level. The histograms give the time axis: with q ramps at evenly spread phases, the count of samples below a transition divided by q is the time at which the ramp crosses it. The shifted run crosses every transition a constant alpha higher, which fixes the fit, and transitions 1 and 1023 set the endpoint line.
+
+Changes from the tester version of the method
+---------------------------------------------
+
+The method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (section 4) takes two ramps from a tester, the second shifted by an external constant. Here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - reason
+   * - the ramp is made on the chip by a 1.33 uA PMOS mirror into 20 pF, restarted by a bench clock whose period is not a whole number of conversions
+     - no precise stimulus reaches the converter in the system; q release phases give one smooth sample density
+   * - the shift is 10 units of the array switched to VREF during conversion
+     - it is set by a capacitor ratio and does not depend on the ramp
+   * - the two runs are interleaved ramp by ramp
+     - a slope drift of 0.01 % between two consecutive runs would bow the estimated INL by about 1.3 LSB, while interleaving puts any drift into both histograms alike
+   * - each histogram holds a whole cycle of release phases
+     - missing phases form bands of samples that differ between the histograms
+   * - the array is restored to the sampled code after each conversion, with a floor of 10 units in both runs
+     - the ramp then gives both runs the same charge at every track
+   * - the estimator fits the ramp in time with a per-track staircase, and the paper's per-code average is printed beside it
+     - each track takes a small charge from the ramp, a step at a fixed time after the release
+
+Results
+-------
+
+RESULTS_TABLE
+
+Plots
+-----
+
+.. image:: model_linearity.png
+
+.. image:: ramp_corners.png
+
+.. image:: selftest_inl.png
+
+.. image:: cdac_layout.png
+
+PLOTS_NOTE
