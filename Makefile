@@ -78,12 +78,10 @@ signoff:
 pytest:
 	python3 -m pytest -q tests
 
-# outside CI: the datasheet's plots, from runs of the linearity, selftest_cases and ramp benches;
-# a run whose row fails still leaves its data, so the status of signoff sim is not taken
+# outside CI, after make test: the datasheet's plots from that run's linearity and ramp
+# benches and a run of the self-test's model cases
 plots: all
-	-signoff sim signoff/chramp.toml linearity --corner tt --samples 0
-	-signoff sim signoff/chramp.toml selftest_cases --corner tt
-	for corner in tt ss_cold ff_hot; do signoff sim signoff/chramp.toml ramp --corner $$corner -j 3 || true; done
+	signoff sim signoff/chramp.toml selftest_cases --corner tt
 	python3 benches/plots.py doc
 
 # outside CI: the self-test's model cases (shift of 10.05 LSB, 3 sigma of offset each way,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, from the logs of `make plots` runs (signoff sim) under build/signoff."""
+"""The datasheet's plots, from the logs of a `make test` run and of the selftest_cases bench under build/signoff."""
 
 import os
 import sys
@@ -12,12 +12,15 @@ import numpy  # noqa: E402
 
 import figures  # noqa: E402
 
-RUNS = os.path.join("build", "signoff")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+ROOT = "."
 
 
 def run_dir(bench, corner):
-    return os.path.join(RUNS, "chramp.sim.%s" % bench, "spec", bench, corner)
+    """A bench's run folder: the signoff run of make test, or signoff sim for the cases."""
+    if bench == "selftest_cases":
+        return os.path.join("build", "signoff", "chramp.sim.%s" % bench, "spec", bench, corner)
+    return os.path.join(ROOT, "build", "signoff", "chramp", "spec", bench, corner)
 
 
 def table(path, columns):
@@ -28,14 +31,14 @@ def table(path, columns):
 
 
 def linearity_plot(out):
-    data = table(os.path.join(run_dir("linearity", "tt"), "linearity_codes.txt"), 3)
+    data = table(os.path.join(run_dir("linearity", "tt_sample_1"), "linearity_codes.txt"), 3)
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     upper.plot(data[:, 0], data[:, 1], linewidth=0.6)
     upper.set_ylabel("DNL (LSB)")
     lower.plot(data[:, 0], data[:, 2], linewidth=0.8)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
-    upper.set_title("model, tt, extracted array weights (linearity bench)", fontsize=9)
+    upper.set_title("model, tt, mismatch sample 1, extracted array (linearity bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -48,7 +51,7 @@ def ramp_plot(out):
         times = [t_us for _, t_us, _ in points]
         axes.plot(times, [v for _, _, v in points], marker=".", linewidth=0.8, label=corner)
     axes.axhline(0.8, color="grey", linewidth=0.5)
-    axes.set_xlabel("time since the first sample (us)")
+    axes.set_xlabel("time in the ramp bench (us)")
     axes.set_ylabel("sampled ramp (V)")
     axes.set_title("ramp with the sampler, array and drivers (transistors, ramp bench)", fontsize=9)
     axes.legend(fontsize=8)
@@ -71,9 +74,13 @@ def selftest_plot(out):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: plots.py OUT_DIR", file=sys.stderr)
+    global ROOT
+    if len(argv) not in (2, 3):
+        print("usage: plots.py OUT_DIR [ROOT]  (ROOT holds build/signoff of a make test run; default here)",
+              file=sys.stderr)
         return 2
+    if len(argv) == 3:
+        ROOT = argv[2]
     try:
         linearity_plot(os.path.join(argv[1], "model_linearity.png"))
         ramp_plot(os.path.join(argv[1], "ramp_corners.png"))

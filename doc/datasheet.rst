@@ -151,7 +151,65 @@ The method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (se
 Results
 -------
 
-RESULTS_TABLE
+The figures come from the `signoff run` of `make test` on a clean clone of commit c4b176f on 2026-12-23 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - result (worst corner first)
+     - source
+   * - largest code error at 5, 35, 65 and 95 % of full scale
+     - 4 LSB
+     - 4 LSB at ss_cold, 2 at tt and ff_hot, mismatch samples; 1 LSB nominal at every corner
+     - schematic, extracted array
+   * - inner inputs against the line through the outer two
+     - 2 LSB
+     - 2.0 LSB at ss_cold, 1.0 at tt, 0.67 at ff_hot
+     - schematic, extracted array
+   * - comparator decision time at 0.4 mV, ss_cold
+     - 5 ns
+     - 2.88 ns at 0 C, 2.79 ns at 105 C
+     - schematic, extracted array as load
+   * - endpoint DNL, offset untrimmed
+     - 0.6 LSB
+     - 0.096 to 0.216 LSB (tt)
+     - model, extracted array
+   * - endpoint INL, offset untrimmed
+     - 1.0 LSB
+     - 0.077 to 0.160 LSB (tt)
+     - model, extracted array
+   * - shift spread over 10 to 90 % of full scale
+     - 0.2 LSB
+     - 0.0009 LSB at ff_hot; mean 10.00 to 10.03 LSB
+     - schematic, extracted array
+   * - estimated INL against the model's, 32 samples per code
+     - 0.5 LSB (stretch 0.3)
+     - not met: 1.81 LSB at ff_hot, 1.58 at ss_cold, and at tt the estimator refuses the histograms
+     - model
+   * - supply current at 1 MS/s, ramp off, tt
+     - 250 uA
+     - 91.1 uA, with 40.4 uA from VREF
+     - schematic, logic as standard cells
+   * - model codes against transistor codes
+     - 1 LSB
+     - 1 LSB at every corner
+     - model and schematic
+   * - SNDR at 498.5 kHz (stretch)
+     - 58 dB
+     - 59.1 dB at ff_hot, 59.9 at tt, 60.3 at ss_cold (noise from .noise, an estimate)
+     - model
+   * - logic bench failures, reset unknowns
+     - 0, 0
+     - 0, 0
+     - RTL and gate netlist in Icarus
+   * - route violations, worst slack with 5 % derate
+     - 0, 0 ns
+     - 0, +0.19 ns (fast corner, hold)
+     - OpenROAD, routed and extracted
+
+The self-test does not yet meet its row. Every bottom-plate net swings from its restored level to the ramp at each self-test track, and its capacitance to fixed nodes is not in proportion to its weight (0.52 fF a unit for bit 9 and 8.5 fF for bit 0), so the charge that the ramp gives or takes follows the previous code's bits. In the model with those nets balanced the estimate is 0.40 LSB from the true INL at tt. The ramp's phase dependence (5.0 LSB at tt against the project's 0.1 LSB) and the largest device voltage at ff_hot (1.660 V against 1.65 V) are not met either. signoff/pending gives each reason.
 
 Plots
 -----
@@ -164,4 +222,4 @@ Plots
 
 .. image:: cdac_layout.png
 
-PLOTS_NOTE
+The plots are made by `make plots` (benches/plots.py) from the logs of the CI run named above: the model's DNL and INL at tt (mismatch sample 1), the sampled ramp at each corner from the ramp bench, and the estimated INL against the model's own in the balanced-nets case of `make selftest-cases` (sim, tt, 2026-12-23). The last is a model case, not the built array. The layout picture is the array's GDS from `make layout`, drawn by layout/plot.py.

@@ -26,7 +26,7 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 ## Results
 
-"CI" is the `signoff run` of `make test` on a clean clone of commit f317ce3 on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run; the other blocks are schematics. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
+"CI" is the `signoff run` of `make test` on a clean clone of commit c4b176f on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
 
 | figure (row) | limit | corner | result | run | source |
 |---|---|---|---|---|---|
@@ -34,21 +34,41 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 | convert.abs_err_lsb (conversion, conversion_corners) | at most 4 LSB | ss_cold, tt, ff_hot, 5 samples each | 4, 2, 2 LSB | CI | schematic, extracted array |
 | convert.inner_err_lsb (dc_linearity, dc_linearity_corners) | at most 2 LSB | ss_cold, tt, ff_hot, 5 samples each | 2.0, 1.0, 0.67 LSB | CI | schematic, extracted array |
 | convert.offset_mv (no row) | none | tt, ss_cold, ff_hot, 5 samples each | -0.43 to +1.64 mV, nominal -0.13 to +0.03 mV | CI | schematic, extracted array |
+| convert.model_diff_lsb (model_agreement) | at most 1 LSB | tt, ss_cold, ff_hot | 1, 1, 1 LSB | CI | model against schematic with extracted array |
 | decision.time_ns (decision_time) | at most 5 ns | ss_cold at 0 C, 105 C | 2.88 ns, 2.79 ns | CI | schematic, extracted array as load |
+| linearity.dnl_lsb (dnl) | at most 0.6 LSB | tt, 5 samples | 0.096 to 0.216 LSB | CI | model, weights of the extracted array through the drivers |
+| linearity.inl_lsb (inl) | at most 1.0 LSB | tt, 5 samples | 0.077 to 0.160 LSB | CI | model, weights of the extracted array through the drivers |
 | shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, ss_cold, tt | 0.0009, 0.0002, 0.0001 LSB | CI | schematic, extracted array |
 | shift.mean_lsb (project row shift_mean) | 9.5 to 10.5 LSB | ss_cold, ff_hot, tt | 10.03, 10.02, 10.00 LSB | CI | schematic, extracted array |
+| selftest.inl_err_lsb (selftest_error, stretch row selftest_error_stretch) | at most 0.5 LSB (stretch 0.3) | ff_hot, ss_cold, tt | 1.81, 1.58 LSB, and at tt no figure: the estimator refuses the histograms (2.38 LSB rms left over its fit), not met | CI | model, parameters of schematic blocks and extracted array |
 | supply.idd_ua (supply_current) | at most 250 uA | tt | 91.1 uA (VREF 40.4 uA) | CI | schematic, extracted array, logic as standard cells |
+| sndr.sndr_db (stretch row sndr_stretch) | at least 58 dB | ff_hot, tt, ss_cold | 59.1, 59.9, 60.3 dB at 498.5 kHz | CI | model, comparator noise from .noise (an estimate: 175, 135, 121 uV) and kT/C of the plates |
+| logic.failures (logic_bench) | 0 | one run | 0 on the RTL and on the gate netlist | CI | RTL and Yosys gates around the model at its designed values |
+| logic.reset_unknowns (logic_reset) | 0 | one run | 0 | CI | RTL and Yosys gates in Icarus |
+| flow.route_violations (flow_violations) | 0 | slow and fast Liberty | 0 | CI | the kit's OpenROAD flow |
+| flow.worst_slack_ns (flow_slack) | at least 0 ns | slow and fast Liberty, 5 % derate | 0.19 ns (fast hold) | CI | the kit's OpenROAD flow, routed and extracted |
 | ramp.floor_mv (project row ramp_floor) | at most 0.5 mV | ss_cold, tt, ff_hot | -0.15, -0.24, -0.33 mV | CI | schematic, extracted array |
 | ramp.top_v (project row ramp_top) | at least 0.83 V | ss_cold, tt, ff_hot | 0.865, 0.991, 1.093 V | CI | schematic, extracted array |
 | ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ff_hot, ss_cold | 5.0, 2.5, 2.4 LSB, not met | CI | schematic, extracted array |
 | stress.max_v (project row stress) | at most 1.65 V | ff_hot | 1.660 V, not met (stress.bulk_v 2.51 V, no row) | CI | schematic, extracted array |
 | weights.dnl_lsb (array_dnl, array_dnl_corners) | at most 0.6 LSB | tt; ss_cold and ff_hot, 5 samples each | 0.19 LSB; 0.20 LSB | CI, signoff/cdac.toml | extracted array |
 | ramp_pair.max_diff_uv (no row) | none | tt | 0.2 uV at the first three samples, 26 to 31 uV later | sim, ramp_pair, 2026-12-22 | schematic, schematic array |
-| track_charge.charge_fc (no row) | none | ss_cold, ff_hot, tt | 89.5, 68.4, 42.2 fC worst of 0.1, 0.4, 0.7 V | sim, track_charge, 2026-12-23 | schematic, extracted array |
 
-The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, array_dnl and the layout fault caught by lvs. The chramp configuration ends SIGNOFF OPEN: the rows of the model, the estimator, the logic's bench and its flow are not built, and ramp_phase and stress are not met. Each stands in signoff/pending with its reason, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
+All four planted faults are caught in CI: shift_driver_grounded by shift_mean, restore_without_floor (the restore without its floor of 10) by logic_bench with 84 failures, drivers_crossed (the drivers of bits 5 and 6 on each other's nets in the dacdrv schematic) by dnl at 32 LSB, and unit_on_neighbour_bus by lvs in signoff/cdac.toml.
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s, decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, track_charge 70 s, offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The whole of CI on a clean clone took 20.3 minutes of wall time and 118 minutes of CPU time on 8 cores on 2026-12-23, most of it the 18 convert runs of the conversion rows and their mismatch samples.
+The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, array_dnl and the layout fault caught by lvs. The chramp configuration ends SIGNOFF OPEN: selftest_error, ramp_phase and stress are not met. Each stands in signoff/pending with its reason, beside the design items that are not done, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
+
+The self-test's model cases (`make selftest-cases`, sim, tt, 2026-12-23, before the weights were taken through the drivers, which moves them by under 0.1 %) run on an array whose binary bottom-plate nets have capacitance to fixed nodes in proportion to their weights, the balance that the built array lacks:
+
+| case | estimator's error | design review |
+|---|---|---|
+| balanced nets | 0.40 LSB | within 0.5 LSB |
+| shift of 10.05 LSB | 0.58 LSB | D2, must hold 0.5 LSB: missed |
+| comparator offset +3 sigma (3 mV) | 0.56 LSB | R6, must hold 0.5 LSB: missed |
+| comparator offset -3 sigma (-3 mV) | 0.49 LSB | R6, must hold 0.5 LSB: held |
+| shift drifting by 0.2 LSB over the range | 2.66 LSB | R2, must fail 0.5 LSB: fails |
+
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), track_charge 70 s, offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The whole of CI on a clean clone took 25.0 minutes of wall time and 162 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.9 minutes.
 
 ## Unit array
 
@@ -90,19 +110,32 @@ The wiring from the buses to the drivers and the sampler, and from the top plate
 | xschem/ | leaf schematics: sampler, cdac, dacdrv, comparator, ramp |
 | spice/ | chramp_core.spice (analog top), chramp.spice (logic through d_cosim), chramp_gates.spice (logic as standard cells) |
 | rtl/ | sar_ctrl.sv |
-| flow/ | synth.ys, the Yosys script that maps sar_ctrl onto the kit's standard cells |
-| benches/ | ngspice decks, the figure, weights and stress scripts, the ramp pair's command, the crossings' configuration and command |
+| model/ | chramp_model.sv (real-number model around rtl/sar_ctrl.sv), model_bench.sv (DC inputs, transitions, interleaved self-test, sine) |
+| selftest/ | the estimator (estimator.py), histogram files (histogram.py) and the command (estimate.py) |
+| flow/ | synth.ys (Yosys onto the kit's standard cells), config.mk, constraint.sdc, corner_slack.tcl and run.py (the kit's OpenROAD flow) |
+| benches/ | ngspice decks and their scripts, the model's parameter runs (params.py, param_*.sp), the command benches convert, linearity, selftest_bench, sndr and logic, the logic's testbenches, the crossings' configuration and command, the datasheet's plots |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, cases/, fixtures/, faults/ |
 | layout/ | cdac.tcl (Magic script of the unit array), plot.py (its picture) |
-| doc/ | design review, design notes, picture of the array |
+| doc/ | datasheet, design review, design notes, crossings, plots |
 
 ## Use
 
-The project needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice 45 with its d_cosim code model, xschem, Icarus Verilog, Yosys, Python 3 with pytest, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice 45 with its d_cosim code model, xschem, Icarus Verilog, Yosys, OpenROAD-flow-scripts under $FLOW_HOME, Magic and netgen, Python 3 with pytest and numpy, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-- `make run` is the main job: it builds the netlists, the logic's Icarus image and its gate netlist, converts the DC test inputs with the whole circuit at typical, and prints a table of each input with its codes and the designed code, followed by the figures. `signoff sim` also judges model_agreement, whose model is not built yet, so its status is printed but not taken; the table fails when the run left no codes or a garbled log.
+- `make run` is the main job: it builds the netlists, the logic's Icarus image, the model and the gate netlist, converts the DC test inputs with the whole circuit at typical and then with the model, with the model's parameters from block runs at that corner, and prints a table of each input with its codes and the designed code, followed by the figures. It fails when a row of the convert bench fails or the run left no codes.
 - `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest. `.ci/run` installs what it uses and calls it.
 - `make layout` draws the unit array, and `make layout-png` renews its picture through KLayout.
 - `make crossings` runs the decision, shift, ramp_block and convert benches at the crossings of the ranges (benches/crossings.toml) outside CI and writes doc/crossings.rst.
+- `make flow` runs sar_ctrl through the kit's OpenROAD flow in build/flow and prints the detailed-route violations and the worst slack at the slow and fast corners.
+- `make selftest-cases` runs the self-test's model cases at typical (a shift of 10.05 LSB, 3 sigma of comparator offset each way, a shift that drifts by 0.2 LSB over the range), each on an array whose bottom-plate nets are balanced, and prints the estimator's error for each.
+- `make plots` runs the linearity, selftest_cases and ramp benches and renews the datasheet's plots in doc/ (matplotlib, installed with pip, outside CI).
 - `make ramp-pair` is the whole-circuit ramp pair, outside CI. It runs the converter on its own ramp through a restart and eight conversions, once with shift_en low and once high, at reltol 1e-5, and prints the largest difference between the two runs' sampled ramp voltages.
+
+## Self-test on a chip
+
+Hold ramp_en high, run ramp_clk with a high time of 3 us and a period of (23 + P/Q) us (Q odd, P coprime to Q), toggle shift_en once a ramp while ramp_clk is high and at least 0.25 us before it falls, and sort the codes of each ramp by its shift_en into two histograms of exactly Q ramps each, after discarding the first ramp. doc/datasheet.rst gives the procedure. Each histogram is a file with one line `code count` for every code 0 to 1023, with `#` comments allowed, and the shift_en-low histogram comes first:
+
+    python3 -m selftest.estimate OFF.txt ON.txt --ramps Q --period 23+P/Q
+
+For example, `python3 -m selftest.estimate tests/cases/selftest_off.txt tests/cases/selftest_on.txt --ramps 1939 --period 23+611/1939` reads the pair that the estimator's tests write from a synthetic converter. The command prints the shift in LSB, the largest |INL| and |DNL| with the per-code method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (section 4) beside them, the samples per code, the fit's residual and the staircase found, and then INL and DNL of every code (`--out TABLE` writes that table to a file). INL is endpoint-fitted through transitions 1 and 1023. With `--period` a total that is not exactly Q periods of conversions is refused, and empty, truncated or mismatched histograms are refused with status 1 and a message. On the synthetic converter of the tests, at 32 samples per code and 0.18 LSB rms of noise, the estimated INL is 0.25 LSB from the true one on average over 30 seeds, and 0.54 LSB at worst.
