@@ -68,7 +68,7 @@ The self-test's model cases (`make selftest-cases`, sim, tt, 2026-12-23, before 
 | comparator offset -3 sigma (-3 mV) | 0.49 LSB | R6, must hold 0.5 LSB: held |
 | shift drifting by 0.2 LSB over the range | 2.66 LSB | R2, must fail 0.5 LSB: fails |
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), track_charge 70 s, offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The whole of CI on a clean clone took 25.0 minutes of wall time and 162 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.9 minutes.
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), track_charge 70 s, offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The whole of CI on a clean clone took 25.0 minutes of wall time and 162 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.9 minutes. A second clean-clone CI run, on commit feb1da7, which changes only the documents, the plots target and the wording of signoff/pending, gave the same figures for every row in 26.6 minutes of wall time and 174 minutes of CPU time.
 
 ## Unit array
 
