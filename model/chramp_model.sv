@@ -43,7 +43,6 @@ module chramp_model (
 
   // bench handles
   real slope_scale = 1.0;
-  real shift_scale = 1.0;
   int  seed = 1;
 
   // analog state
@@ -184,10 +183,13 @@ module chramp_model (
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
-  // capacitances of the switched nodes
+  // capacitances of the switched nodes: the top plate's, the tracked groups' to
+  // it and to fixed nodes, and at a track the ramp's node and the top plate's with vcm
   real c_all;
   real c_at;
   real c_at_fixed;
+  real c_aa;
+  real c_tt;
 
   task automatic prepare();
     c_all = top_fixed;
@@ -198,6 +200,8 @@ module chramp_model (
       c_at += weight[g];
       c_at_fixed += fixed[g];
     end
+    c_aa = ramp_cap + c_at_fixed + c_at;
+    c_tt = c_all + vcm_cap + ref_plate;
   endtask
 
   function automatic real v_top();
@@ -235,8 +239,6 @@ module chramp_model (
   // analog state from t_last to now
   task automatic advance();
     real dt;
-    real c_aa;
-    real c_tt;
     real c_eff;
     real v_end;
     real v_inf;
@@ -247,8 +249,6 @@ module chramp_model (
     t_last = $realtime;
     if (dt <= 0.0) return;
     v0 = vref / 2.0;
-    c_aa = ramp_cap + c_at_fixed + c_at;
-    c_tt = c_all + vcm_cap + ref_plate;
 
     if (tracking && top_on) begin
       if (pinned()) begin
@@ -289,8 +289,6 @@ module chramp_model (
   // switch changes, after the logic has settled on an edge
   task automatic update();
     real v_top_now;
-    real c_aa;
-    real c_tt;
     real q_a;
     real q_t;
     real det;
@@ -324,8 +322,6 @@ module chramp_model (
         $display("model_error track starts with drive %b sample %b", drive, sample);
       end
       v_top_now = v_top();
-        c_aa = ramp_cap + c_at_fixed + c_at;
-      c_tt = c_all + vcm_cap + ref_plate;
       q_t = q_top + weight[SHIFT] * vb[SHIFT] + vcm_cap * vcm + ref_plate * vrp;
       if (pinned()) begin
         v_a = source_level();
@@ -365,7 +361,6 @@ module chramp_model (
     for (int g = 0; g < GROUPS; g++) fixed[g] = 0.0;
     if ($value$plusargs("params=%s", path)) read_params(path);
     if ($value$plusargs("seed=%d", seed)) ;
-    if ($value$plusargs("shift_scale=%f", shift_scale)) weight[SHIFT] *= shift_scale;
     if ($test$plusargs("quiet")) begin
       noise = 0.0;
       sample_noise = 0.0;
