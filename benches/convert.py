@@ -7,9 +7,9 @@ comparator's offset from the decisions of the transistor run itself.
 """
 
 import os
-import subprocess
 import sys
 
+import decks
 import figures
 import model
 import params
@@ -18,25 +18,11 @@ DECK = os.path.join("benches", "convert.sp")
 MODEL_GROUPS = ("array", "noise", "vcm")
 
 
-class ConvertError(Exception):
-    pass
-
-
 def transistor_run(workdir, header, netlist, root):
-    with open(os.path.join(root, DECK)) as handle:
-        title, body = handle.read().split("\n", 1)
     deck = os.path.join(workdir, "run.sp")
-    with open(deck, "w") as handle:
-        handle.write("%s\n.include %s\n.include %s\n%s" % (title, header, netlist, body.replace("$ROOT", root)))
     log = os.path.join(workdir, "run.log")
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=handle,
-                              stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read()
-    if code != 0:
-        raise ConvertError("ngspice exited %d on %s" % (code, deck))
-    return text
+    process = decks.start(decks.splice(DECK, header, netlist, root), deck, log, workdir)
+    return decks.finish(deck, log, process)
 
 
 def model_codes(by_input, offset, workdir, root):
@@ -68,7 +54,7 @@ def main():
                 print("convert_model vin_uv %d codes %s transistor %s" % (
                     vin_uv, " ".join(map(str, codes[vin_uv])), " ".join(map(str, transistor[vin_uv]))))
             values["model_diff_lsb"] = model.agreement(codes, transistor)
-    except (OSError, KeyError, ValueError, ConvertError, figures.FigureError, model.ModelError,
+    except (OSError, KeyError, ValueError, figures.FigureError, model.ModelError,
             params.ParamError) as error:
         print("convert: %s" % error, file=sys.stderr)
         return 1

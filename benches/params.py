@@ -8,6 +8,7 @@ import subprocess
 import sys
 import threading
 
+import decks
 import figures
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
@@ -99,19 +100,15 @@ def write_core(corner):
 
 def simulate(corner, group, deck, name, replace=()):
     """Runs one deck through the corner's header, netlist and core; returns its log."""
-    with open(os.path.join(BENCHES, deck)) as handle:
-        body = handle.read()
-    title, rest = body.split("\n", 1)
-    rest = rest.replace("$ROOT", corner.root)
-    for old, new in replace:
-        if rest.count(old) != 1:
-            raise ParamError("%s: expected one %r to replace" % (deck, old))
-        rest = rest.replace(old, new)
     core = os.path.join(corner.workdir, "params_core.spice")
+    try:
+        text = decks.splice(os.path.join(BENCHES, deck), corner.header, corner.netlist, corner.root,
+                            includes=[core], replace=replace)
+    except decks.DeckError as error:
+        raise ParamError(str(error)) from None
     path = os.path.join(corner.workdir, name + ".sp")
     with open(path, "w") as handle:
-        handle.write("%s\n.include %s\n.include %s\n.include %s\n%s"
-                     % (title, corner.header, corner.netlist, core, rest))
+        handle.write(text)
     log = os.path.join(corner.workdir, name + ".log")
     messages = os.path.join(corner.workdir, name + ".err")
     # notes on stderr would otherwise break the lines of the log apart
@@ -476,7 +473,7 @@ def _side_by_side(jobs):
 # parameter file
 
 SCALARS = ("vref", "vdd", "top_fixed", "ref_plate", "offset", "noise", "sample_noise", "ramp_cap",
-           "ramp_floor", "reset_tau", "vcm_cap")
+           "ramp_floor", "reset_tau", "vcm_cap", "shift_drift")
 POSITIVE = ("vref", "vdd", "top_fixed", "ref_plate", "noise", "sample_noise", "ramp_cap", "reset_tau", "vcm_cap")
 BY_GROUP = ("weight", "fixed")
 CURVES = ("ramp_current", "track_loss")
@@ -484,6 +481,8 @@ KEYS = ("vref", "vdd", "corner", "seed") + BY_GROUP + ("top_fixed", "ref_plate",
                                                      "sample_noise", "ramp_cap", "ramp_current",
                                                      "ramp_floor", "reset_tau", "track_loss", "vcm_res",
                                                      "vcm_cap")
+# written when present and never required: the knob of a model case
+OPTIONAL = ("shift_drift",)
 COMMENTS = {
     "weight": "capacitance of each group's bottom-plate net to vtop, F",
     "fixed": "capacitance of each net to fixed nodes, F (sampled nets: with every sampled net moving together)",
@@ -493,6 +492,7 @@ COMMENTS = {
     "vcm_res": "vcm Thevenin resistance, Ohm",
     "noise": "comparator input-referred rms noise, an estimate from .noise with the latch in reset",
     "sample_noise": "kT/C of the measured top-plate and reference-plate capacitances",
+    "shift_drift": "model case: a shift that varies with the input, in LSB over the range",
 }
 
 
@@ -503,7 +503,7 @@ def _number(value):
 def write_params(path, values):
     """Writes the items present in values, one a line, in SI units."""
     lines = []
-    for key in KEYS:
+    for key in KEYS + OPTIONAL:
         if key not in values:
             continue
         if key in COMMENTS:

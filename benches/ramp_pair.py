@@ -2,9 +2,9 @@
 """Ramp pair: runs benches/ramp_pair.sp with shift off and on, and compares the sampled ramps."""
 
 import os
-import subprocess
 import sys
 
+import decks
 import figures
 
 DECK = os.path.join("benches", "ramp_pair.sp")
@@ -40,28 +40,18 @@ def largest_difference(off, on):
 
 
 def start(shift, workdir, header, netlist, root):
-    with open(os.path.join(root, DECK)) as handle:
-        body = handle.read()
-    title, rest = body.split("\n", 1)
-    rest = rest.replace("$ROOT", root)
-    rest = rest.replace(".param shift_level = 0", ".param shift_level = %d" % shift)
+    text = decks.splice(DECK, header, netlist, root,
+                        replace=[(".param shift_level = 0", ".param shift_level = %d" % shift)])
     deck = os.path.join(workdir, "shift%d.sp" % shift)
-    with open(deck, "w") as handle:
-        handle.write("%s\n.include %s\n.include %s\n%s" % (title, header, netlist, rest))
     log = os.path.join(workdir, "shift%d.log" % shift)
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-    return deck, log, process
+    return deck, log, decks.start(text, deck, log, workdir)
 
 
 def finish(deck, log, process):
-    code = process.wait()
-    with open(log) as handle:
-        text = handle.read()
-    if code != 0:
-        raise PairError("ngspice exited %d on %s" % (code, deck))
-    return text
+    try:
+        return decks.finish(deck, log, process)
+    except decks.DeckError as error:
+        raise PairError(str(error)) from None
 
 
 def main():

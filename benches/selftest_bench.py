@@ -85,10 +85,6 @@ def run_case(values, cases, workdir, root, vref, drift):
     changed = apply_case(values, cases)
     path = os.path.join(folder, "model.params")
     params.write_params(path, changed)
-    if "shift_drift" in changed:
-        with open(path, "a") as handle:
-            handle.write("# model case: a shift that varies with the input, in LSB over the range\n")
-            handle.write("shift_drift %g\n" % changed["shift_drift"])
     ramps, p = ramp_cycle(changed, vref)
     levels = model.transitions(model.run(path, "transitions", folder, ["+quiet"], root=root))
     _, true_inl = model.linearity(levels)
