@@ -113,7 +113,7 @@ The wiring from the buses to the drivers and the sampler, and from the top plate
 | model/ | chramp_model.sv (real-number model around rtl/sar_ctrl.sv), model_bench.sv (DC inputs, transitions, interleaved self-test, sine) |
 | selftest/ | the estimator (estimator.py), histogram files (histogram.py) and the command (estimate.py) |
 | flow/ | synth.ys (Yosys onto the kit's standard cells), config.mk, constraint.sdc, corner_slack.tcl and run.py (the kit's OpenROAD flow) |
-| benches/ | ngspice decks and their scripts, the model's parameter runs (params.py, param_*.sp), the command benches convert, linearity, selftest_bench, sndr and logic, the logic's testbenches, the crossings' configuration and command, the datasheet's plots |
+| benches/ | ngspice decks and their scripts, the splice and run of decks in command benches (decks.py), the model's parameter runs (params.py, param_*.sp), the command benches convert, linearity, selftest_bench, sndr and logic, the logic's testbenches, the crossings' configuration and command, the datasheet's plots |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, cases/, fixtures/, faults/ |
 | layout/ | cdac.tcl (Magic script of the unit array), plot.py (its picture) |
