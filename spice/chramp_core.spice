@@ -19,10 +19,16 @@ xcomparator vdd vss vtop vrp cmpclk nbias cmp comparator
 cwramp vramp vss 50f
 cwnbias nbias vss 20f
 cwcmp cmp vss 5f
+xloads vss vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs bottom_plate_loads
+
+* top plate on to the comparator and the top-plate switch, about 150 um of TopMetal1
+cwvtop vtop vss 13f
+
+.ends chramp_core
 
 * the array's own wiring is in its extraction; these are its buses on to the drivers and the
-* sampler (about 100 um of Metal3 each) and its top plate on to the comparator and the
-* top-plate switch (about 150 um of TopMetal1)
+* sampler (about 100 um of Metal3 each)
+.subckt bottom_plate_loads vss vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs
 cwvb9 vb9 vss 7f
 cwvb8 vb8 vss 7f
 cwvb7 vb7 vss 7f
@@ -36,6 +42,4 @@ cwvb0 vb0 vss 7f
 cwvbt vbt vss 7f
 cwvbo vbo vss 7f
 cwvbs vbs vss 7f
-cwvtop vtop vss 13f
-
-.ends chramp_core
+.ends bottom_plate_loads
