@@ -76,12 +76,20 @@ module logic_bench;
   bit         frame_started;
   bit         frame_complete;
   bit         frame_was_primed = 1'b0;
+  bit         frame_held;
+  bit         frame_in_reset;
+  real        frame_released_for;
+  bit         restore_held = 1'b0;
   logic [9:0] track_binary;
   logic [9:0] dout_held;
   logic [9:0] trials [32];
 
   // ramp reset state
   bit   ramp_expected = 1'b0;
+  bit   set_expected = 1'b0;
+  bit   free_ramp = 1'b1;
+  int   held_samples = 0;
+  int   held_live = 0;
   bit   [1:0] ramp_history = 2'b00;
   real  last_edge = 0.0;
   real  last_ramp_fall = -1.0e9;
@@ -96,6 +104,8 @@ module logic_bench;
     frame_complete = 1'b0;
     frame_was_primed = 1'b0;
     ramp_expected = 1'b0;
+    set_expected = 1'b0;
+    restore_held = 1'b0;
     ramp_history = 2'b00;
     last_reset = $realtime;
   end
@@ -151,6 +161,8 @@ module logic_bench;
 
   // ramp_clk through two falling-edge stages; a ramp reset starts at c4 falling
   task automatic ramp_edge();
+    if (!ramp_history[1]) set_expected = 1'b0;
+    else if (running && cycle == 4) set_expected = 1'b1;
     if (running && cycle == 4 && ramp_history[1] && ramp_clk) ramp_expected = 1'b1;
     ramp_history = {ramp_history[0], ramp_clk};
   endtask
@@ -166,6 +178,11 @@ module logic_bench;
     end else if (cycle == 4) begin
       frame_vin_uv = vin_uv;
       frame_dc = vin_settled;
+
+      // the sampling instant: was the ramp held in reset, by the synchronised copy
+      frame_held = set_expected && ramp_history[1];
+      frame_in_reset = ramp_rst === 1'b1;
+      frame_released_for = $realtime - last_ramp_fall;
     end
   endtask
 
@@ -200,15 +217,18 @@ module logic_bench;
     end else if (level[12] !== 1'b0) begin
       fail($sformatf("shift level %b in c%0d", level[12], c));
     end
-    if (drive === 1'b1 && (level[11] !== 1'b1 || level[10] !== 1'b0))
-      fail($sformatf("offset %b and termination %b while driving", level[11], level[10]));
+    if (drive === 1'b1 && level[10] !== 1'b0)
+      fail($sformatf("termination %b while driving", level[10]));
+    if (drive === 1'b1 && level[11] !== ((c <= 4 && restore_held) ? 1'b0 : 1'b1))
+      fail($sformatf("offset %b in c%0d %s after a sample %s reset", level[11], c, half,
+                     restore_held ? "in" : "out of"));
 
     // binary levels: restore at c0 rising, held through the track, trials from c5 rising
     if (^binary === 1'bx) fail($sformatf("binary levels unknown in c%0d", c));
     trials[phase] = binary;
     if (phase == 0) begin
       track_binary = binary;
-      if (binary < 10) fail($sformatf("restored to %0d, below the floor of 10", binary));
+      if (!restore_held && binary < 10) fail($sformatf("restored to %0d, below the floor of 10", binary));
     end else if (phase <= 9 && binary !== track_binary) begin
       fail($sformatf("binary levels moved from %0d to %0d in c%0d before the conversion", track_binary, binary, c));
     end
@@ -225,14 +245,27 @@ module logic_bench;
   task automatic end_of_frame();
     logic [9:0] code;
     frame_was_primed = frame_complete;
+    restore_held = 1'b0;
     if (!frame_complete) return;
     conversions++;
     code = trials[31];
 
+    // a sample in the ramp's reset restores every binary and offset unit to
+    // ground, whatever the code and shift
+    if (frame_in_reset && !frame_held) fail("sample taken in the ramp's reset without the flag");
+    if (frame_held && !frame_in_reset && frame_released_for > 2.5 * PERIOD)
+      fail($sformatf("flag set at a sample %0.1f ns after the release", frame_released_for));
+    restore_held = frame_held;
+    if (frame_held) begin
+      held_samples++;
+      if (!frame_in_reset) held_live++;
+    end
+
     if (dout !== code) fail($sformatf("dout %0d, last decision %0d", dout, code));
-    if (binary !== restore_of(code, frame_shift))
-      fail($sformatf("restored to %0d after code %0d with shift %b, expected %0d",
-                     binary, code, frame_shift, restore_of(code, frame_shift)));
+    if (binary !== (frame_held ? 10'd0 : restore_of(code, frame_shift)))
+      fail($sformatf("restored to %0d after code %0d with shift %b and flag %b, expected %0d",
+                     binary, code, frame_shift, frame_held,
+                     frame_held ? 10'd0 : restore_of(code, frame_shift)));
     if (cmpclk_pulses != 10) fail($sformatf("%0d comparator clocks in the frame", cmpclk_pulses));
 
     for (int c = 5; c <= 15; c++) begin
@@ -300,13 +333,27 @@ module logic_bench;
   // ramp_clk: 3 us high, its edges stepping through every phase of the frame
   initial begin
     #(2 * PERIOD + 3.9);
-    forever begin
+    while (free_ramp) begin
       ramp_clk = 1'b1;
       #3017.0;
       ramp_clk = 1'b0;
       #2022.0625;
     end
   end
+
+  // one ramp, released delta ns from a sampling instant (c4 rising)
+  task automatic release_at(input real delta);
+    wait_cycle(8);
+    ramp_clk = 1'b1;
+    #3000;
+    wait_cycle(0);
+    #(4 * PERIOD + delta);
+    ramp_clk = 1'b0;
+    #2500;
+  endtask
+
+  // between tracks, during a track, and just before and after the sampling instant
+  real release_ns[6] = '{300.0, 650.0, -100.0, -40.0, -2.0, 2.0};
 
   int seed = SEED;
 
@@ -334,6 +381,17 @@ module logic_bench;
     repeat (4) convert_pair(centre_uv($urandom(seed) % 1046));
     reset_at(4, PERIOD / 2 + 2, 300);
     repeat (4) convert_pair(centre_uv($urandom(seed) % 1046));
+
+    // releases placed against the sampling instant, shift off and then on
+    free_ramp = 1'b0;
+    wait (ramp_clk === 1'b0);
+    #2100;
+    for (int shift = 0; shift < 2; shift++)
+      foreach (release_ns[i])
+        fork
+          release_at(release_ns[i]);
+          repeat (9) convert(centre_uv($urandom(seed) % 1046), shift);
+        join
     wait_cycle(1);
     if (model.protocol_errors != 0) fail($sformatf("%0d protocol errors in the model", model.protocol_errors));
 
@@ -341,6 +399,8 @@ module logic_bench;
     $display("logic_conversions = %0d", conversions);
     $display("logic_coded = %0d", coded);
     $display("logic_ramp_resets = %0d", ramp_resets);
+    $display("logic_held_samples = %0d", held_samples);
+    $display("logic_held_live = %0d", held_live);
     $display("failures = %0d", failures);
     $finish;
   end

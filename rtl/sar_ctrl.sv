@@ -19,12 +19,17 @@ module sar_ctrl (
   logic [3:0]  cycle;
   logic        shift;
   logic        shift_level;
+  logic        offset_level;
+  logic        held;
   logic        window;
   logic        primed;
   logic [3:0]  bit_index;
   logic [10:0] shifted_sum;
   logic [9:0]  restored;
   logic [9:0]  decided;
+  logic        ramp_clk_meta;
+  logic        ramp_clk_sync;
+  logic        ramp_set;
 
   // drive, sample and the binary levels change on both clock edges. Each is
   // held as the xor of a rising-edge and a falling-edge register, so only one
@@ -39,13 +44,16 @@ module sar_ctrl (
   assign sample = state[10];
   assign binary = state[9:0];
 
-  assign level = {shift_level, 1'b1, 1'b0, binary};
+  assign level = {shift_level, offset_level, 1'b0, binary};
 
   // restore value
   // The floor of 10 makes both runs restore one state at the ramp's rest
-  // level, where the shifted run's code clamps at 0.
+  // level, where the shifted run's code clamps at 0. After a sample taken in
+  // the ramp's reset the binary and offset units go to ground instead, so the
+  // first track after a release starts from the rest level.
   assign shifted_sum = {1'b0, binary} + (shift ? 11'd10 : 11'd0);
-  assign restored    = shifted_sum[10]       ? 10'd1023 :
+  assign restored    = held                  ? 10'd0    :
+                       shifted_sum[10]       ? 10'd1023 :
                        shifted_sum[9:0] < 10 ? 10'd10   : shifted_sum[9:0];
 
   // bit decision
@@ -65,6 +73,8 @@ module sar_ctrl (
       cycle       <= 4'd15;
       rise_part   <= 12'h800;
       shift_level <= 1'b0;
+      offset_level <= 1'b1;
+      held        <= 1'b0;
       primed      <= 1'b0;
       dout        <= 10'd0;
       valid       <= 1'b0;
@@ -76,13 +86,18 @@ module sar_ctrl (
         4'd15: begin
           rise_part   <= {drive, sample, restored} ^ fall_part;
           shift_level <= 1'b0;
+          offset_level <= !held;
           dout        <= binary;
           valid       <= primed;
         end
-        4'd3: rise_part <= {drive, 1'b0, binary} ^ fall_part;
+        4'd3: begin
+          rise_part <= {drive, 1'b0, binary} ^ fall_part;
+          held      <= ramp_set & ramp_clk_sync;
+        end
         4'd4: begin
           rise_part   <= {1'b1, sample, 10'b10_0000_0000} ^ fall_part;
           shift_level <= shift;
+          offset_level <= 1'b1;
           primed      <= 1'b1;
         end
         default: ;
@@ -117,9 +132,6 @@ module sar_ctrl (
   assign cmpclk = clk & window;
 
   // ramp reset
-  logic ramp_clk_meta;
-  logic ramp_clk_sync;
-
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ramp_clk_meta <= 1'b0;
@@ -136,8 +148,9 @@ module sar_ctrl (
   // synchronised ramp_clk, and the flop is cleared from that same copy, so
   // no input of the flop moves near ramp_clk's edges. The flop is reset by
   // rst_n alone, so it is known from the reset on whatever ramp_clk does.
-  logic ramp_set;
-
+  // held, taken at the sampling instant, is a second use of the same copy: a
+  // release less than about two clock cycles before a sampling instant still
+  // counts as a sample taken in reset.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) ramp_set <= 1'b0;
     else if (!ramp_clk_sync) ramp_set <= 1'b0;
