@@ -64,7 +64,7 @@ foreach row {8 23} {
 set place(16,15) vb0
 set place(16,16) vbt
 set step 1
-foreach group {vb1 vb2 vb2 vb3 vb3 vbs vbs vbs vbs vbs vbo vbo vbo vbo} {
+foreach group {vb1 vb2 vb2 vb3 vb3 vb5 vb5 vb5 vb5 vb5 vbo vbo vbo vbo} {
     put 16 [expr {15 - $step}] $group
     incr step
 }
@@ -72,7 +72,7 @@ set from_centre {}
 for {set step 0} {$step < 15} {incr step} {
     lappend from_centre [expr {15 - $step}] [expr {16 + $step}]
 }
-foreach row $from_centre group [concat {vb3 vb3} [lrepeat 7 vb4] vb9 [lrepeat 14 vb5] {vb9 vb9} [lrepeat 4 vb7]] {
+foreach row $from_centre group [concat {vb3 vb3} [lrepeat 7 vb4] vb9 [lrepeat 9 vb5] [lrepeat 5 vbs] {vb9 vb9} [lrepeat 4 vb7]] {
     put 15 $row $group
 }
 
@@ -99,11 +99,17 @@ foreach key [array names place] {
     }
 }
 
-# bottom-plate lines: one for each group in each column, heaviest group on the left
+# bottom-plate lines: one for each group in each column, heaviest group outermost, mirrored
+# about the centre column. The shift net is at ground at every track, so its line keeps to the
+# outer side with only bit 9's line beside it, whose trim takes up the coupling.
 set groups {vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs}
+set outward [concat vbs [lrange $groups 0 end-1]]
 for {set column 0} {$column < $columns} {incr column} {
+    set order $groups
+    if {$column < $columns / 2} {set order $outward}
+    if {$column > $columns / 2} {set order [lreverse $outward]}
     set present {}
-    foreach group $groups {
+    foreach group $order {
         for {set row 0} {$row < $rows} {incr row} {
             if {[info exists place($column,$row)] && $place($column,$row) eq $group} {
                 set top($column,$group) $row
@@ -202,9 +208,10 @@ foreach key [array names dummy] {
     }
 }
 
-# lines down each column to one bus per group below the array, under the shield
+# lines down each column to one bus per group below the array, the shift bus on top beside
+# bit 9's alone
 set index 0
-foreach group $groups {
+foreach group [concat vbs [lrange $groups 0 end-1]] {
     set bus_y [expr {$bus_top - 0.8 * $index - 0.2}]
     set xs {}
     foreach key [array names line_x *,$group] {
