@@ -51,6 +51,11 @@ def summary(result):
         % (result.ramps, result.samples_per_code, result.residual),
         "staircase        falls %.3f LSB at phase %.3f of the conversion period"
         % (result.step(0), result.phase),
+        "periodic part    %s LSB (harmonics 1 to %d at code 0)"
+        % (" ".join("%.3f" % value for value in np.abs(result.harmonics[0])), result.harmonics.shape[1]),
+        "floor lift       %.4f LSB a code below 10 after the first sample, release at %.3f"
+        % (result.lift, result.release),
+        "noise gain       %.2f (INL sigma per unit of rms misfit)" % result.noise_gain,
     ]
     return "\n".join(lines) + "\n"
 

@@ -16,9 +16,23 @@ TRANSITIONS = np.arange(1, CODES)
 WIDTHS = np.arange(1, CODES - 1)
 
 ORDER = 4
+
+# Four harmonics at most: the one near step/shift (about 6) cancels in the shift
+# equations and leaves the fit singular. The staircase's tooth is kept beside them,
+# because a fall of 0.65 LSB at the first track leaves 0.10 LSB of INL error to the
+# harmonics alone and 0.03 LSB with the tooth.
+HARMONICS = 4
 STEP_ORDER = 1
 PHASE_STEPS = 512
 BAND_PASSES = 4
+RELEASE_SPAN = 0.05
+RELEASE_STEPS = 41
+SLOPE_DELTA = 1e-3
+LIFT_FLOOR = 10
+LIFT_GUARD = 0.01
+JUMP_MIN_LSB = 0.1
+# the ramp at rest (0 V) reads 8 offset units below code 0 of the unshifted run
+REST_LEVEL = -8.0
 MAX_RESIDUAL_LSB = 1.0
 SHIFT_RANGE_LSB = (2.0, 100.0)
 
@@ -48,13 +62,22 @@ class Estimate:
     1023, with NaN at 0. dnl holds the width of code k less one LSB at index k, with NaN at 0
     and 1023. The per_code fields are those of the per-code method.
 
-    The sampled ramp is ramp(t) + step(v) * tooth(t - phase), with t in conversion periods
-    and levels in LSB, so that transition k lies at level k + inl[k]. Every track after the
-    release takes a little charge from the ramp, and a sample that falls one period later
-    after the release has had one more track: the first one, near the ramp's start. The
-    staircase therefore falls by the loss of that first track at each whole period after
-    phase, while a loss that grows along the ramp only bends the smooth part. residual is
-    the rms misfit of the shift equations in LSB.
+    The sampled ramp is, with t in conversion periods and levels v in LSB,
+
+        ramp(t) + sum over n of Re(c_n(v) exp(2j pi n (t - release)))
+                + step(v) tooth(t - phase) + lift g(t)
+
+    so that transition k lies at level k + inl[k]. c_n(v) is harmonics[0, n - 1] +
+    harmonics[1, n - 1] v / 1023 in LSB, and release is the time at which the ramp leaves
+    its rest level. Every track after the release takes a little charge from the ramp, and
+    a sample one period later after the release has had one more track, the first one, near
+    the ramp's start. The staircase therefore falls by the loss of that first track at each
+    whole period after phase. g(t) is zero up to the second sample after the release and
+    from there on the number of codes by which the first live sample lies below code 10 of
+    the unshifted run, because the restore's floor holds the array there. lift is its
+    weight in LSB per code, and 0 when the fit finds no jump of at least JUMP_MIN_LSB.
+    residual is the rms misfit of the shift equations in LSB, and noise_gain the largest
+    standard deviation of the INL for noise of unit rms on every shift equation.
     """
 
     shift: float
@@ -64,30 +87,37 @@ class Estimate:
     per_code_inl: np.ndarray
     per_code_dnl: np.ndarray
     ramp: Legendre
+    harmonics: np.ndarray
     phase: float
     step: Polynomial
+    lift: float
+    release: float
     residual: float
+    noise_gain: float
     ramps: int
     samples_per_code: float
 
 
-def estimate(hist_off, hist_on, ramps, period=None, order=ORDER, step_order=STEP_ORDER):
+def estimate(hist_off, hist_on, ramps, period=None, order=ORDER, step_order=STEP_ORDER,
+             harmonics=HARMONICS, staircase=True, lift=True):
     """Estimate the shift, INL and DNL from the histograms of both runs of the self-test.
 
     hist_off and hist_on hold the counts of codes 0 to 1023 with shift_en low and high,
     each over one whole cycle of `ramps` ramps. period is the ramp period in conversion
     periods (23 + p/q); when given, each total must be the number of conversions in
-    `ramps` periods. order is the degree of the ramp's smooth part and step_order that of
-    the staircase's step in the ramp's level. The fit places every transition in units of
-    the shift, and transitions 1 and 1023 then fix the LSB. Input that cannot be estimated
-    raises a HistogramError.
+    `ramps` periods. order is the degree of the ramp's smooth part, harmonics the number of
+    harmonics of its periodic part and step_order the degree of the staircase's step in
+    the ramp's level. staircase and lift leave out the tooth or the floor's lift when
+    false. The fit places every transition in units of the shift, and transitions 1 and
+    1023 then fix the LSB. Input that cannot be estimated raises a HistogramError.
     """
     off, on = checked_pair(hist_off, hist_on, ramps, period)
     times_off = crossing_times(off, ramps)
     times_on = crossing_times(on, ramps)
 
     per_code_shift, per_code_inl, per_code_dnl = per_code(off, on)
-    fit = _RampFit(times_off, times_on, per_code_shift, order, step_order)
+    fit = _RampFit(times_off, times_on, per_code_shift, order, step_order, harmonics,
+                   staircase, lift)
 
     levels = fit.transitions()
     width = (levels[-1] - levels[0]) / (CODES - 2)
@@ -109,9 +139,13 @@ def estimate(hist_off, hist_on, ramps, period=None, order=ORDER, step_order=STEP
     ramp.coef = ramp.coef / width
     ramp.coef[0] += 1 - levels[0] / width
     step = Polynomial(fit.steps / width / (CODES - 1) ** np.arange(step_order + 1))
+    turns = np.exp(2j * np.pi * np.arange(1, harmonics + 1) * fit.release)
     return Estimate(shift=shift, inl=inl, dnl=dnl, per_code_shift=per_code_shift,
                     per_code_inl=per_code_inl, per_code_dnl=per_code_dnl, ramp=ramp,
-                    phase=float(fit.phase), step=step, residual=float(residual), ramps=ramps,
+                    harmonics=fit.waves * turns / width,
+                    phase=float(fit.phase) if staircase else np.nan, step=step,
+                    lift=float(fit.lift_size / width), release=float(fit.release),
+                    residual=float(residual), noise_gain=fit.noise_gain(), ramps=ramps,
                     samples_per_code=(off[WIDTHS].mean() + on[WIDTHS].mean()) / 2)
 
 
@@ -262,80 +296,196 @@ def tooth(time, band=0.0):
 class _RampFit:
     """Least-squares fit of h(S_on,k) - h(S_off,k) = 1 for all transitions, in units of the shift.
 
-    h is a Legendre series in time plus the staircase's tooth scaled by a polynomial in the
-    ramp's level. The fit is linear once the staircase's phase and the width of its ordered
-    bands are known, so the phase is searched on a grid and the bands follow from the fit.
+    h is a Legendre series in time, a Fourier series in time with the conversion period whose
+    amplitudes change linearly with the level, the staircase's tooth scaled by a polynomial in
+    the level, and the floor's lift of the later samples after a low first sample. The fit is
+    linear once the staircase's phase, the release and the width of the ordered bands are
+    known, so phase and release are searched on grids and the bands follow from the fit.
     """
 
-    def __init__(self, times_off, times_on, shift_guess, order, step_order):
+    def __init__(self, times_off, times_on, shift_guess, order, step_order, harmonics,
+                 staircase, lift):
         self.times = (times_off, times_on)
         self.order = order
         self.step_order = step_order
+        self.harmonics = harmonics
+        self.staircase = staircase
+        self.lift = lift
         span = np.concatenate(self.times)
         self.window = (span.min(), span.max())
         self.shift_lsb = shift_guess
         self.bands = (np.zeros_like(times_off), np.zeros_like(times_on))
+        self.lower = 0 if shift_guess > 0 else 1
+        self.release = self._release_guess()
+        self.phase = 0.0
+        self._fixed = self._fixed_columns()
 
         # coarse phase search, without bands
-        grid = np.arange(PHASE_STEPS) / PHASE_STEPS
-        sums = [self._solve(phase)[1] for phase in grid]
-        self.phase = grid[int(np.argmin(sums))]
+        if staircase:
+            grid = np.arange(PHASE_STEPS) / PHASE_STEPS
+            sums = [self._solve(phase=phase)[1] for phase in grid]
+            self.phase = grid[int(np.argmin(sums))]
 
         for _ in range(BAND_PASSES):
-            fine = self.phase + np.linspace(-2, 2, 33) / PHASE_STEPS
-            sums = [self._solve(phase)[1] for phase in fine]
-            self.phase = fine[int(np.argmin(sums))] % 1
-            self._adopt(*self._solve(self.phase))
-            self._update_bands()
-        self._adopt(*self._solve(self.phase))
+            if staircase:
+                fine = self.phase + np.linspace(-2, 2, 33) / PHASE_STEPS
+                sums = [self._solve(phase=phase)[1] for phase in fine]
+                self.phase = fine[int(np.argmin(sums))] % 1
+            if self.lift:
+                self._search_release()
+            self._adopt(*self._solve())
 
-    def _columns(self, times, levels, phase, band):
+            # The floor can only lift the ramp. A lift fitted below JUMP_MIN_LSB at its
+            # jump is taken out, because its masked crossings cost more than it explains.
+            jump = self.lift_size * self.shift_lsb * (LIFT_FLOOR - REST_LEVEL)
+            if self.lift and jump < JUMP_MIN_LSB:
+                self.lift = False
+                self._adopt(*self._solve())
+            if staircase:
+                self._update_bands()
+            self._update_shift()
+        self._adopt(*self._solve())
+
+    def _levels(self):
+        return TRANSITIONS, TRANSITIONS + self.shift_lsb
+
+    def _base(self, times, levels):
         low, high = self.window
         scaled = (2 * times - low - high) / (high - low)
         smooth = legendre.legvander(scaled, self.order)[:, 1:]
-        powers = (levels[:, None] / (CODES - 1)) ** np.arange(self.step_order + 1)
-        return np.hstack([smooth, tooth(times - phase, band)[:, None] * powers])
+        angle = 2 * np.pi * np.outer(times, np.arange(1, self.harmonics + 1))
+        waves = np.hstack([np.cos(angle), np.sin(angle)])
+        return np.hstack([smooth, waves, waves * (levels[:, None] / (CODES - 1))])
 
-    def _solve(self, phase):
-        levels = self._levels()
-        rows = (self._columns(self.times[1], levels[1], phase, self.bands[1])
-                - self._columns(self.times[0], levels[0], phase, self.bands[0]))
+    def _fixed_columns(self):
+        return [self._base(times, levels) for times, levels in zip(self.times, self._levels())]
+
+    def _smooth_part(self, times, levels):
+        """Smooth and periodic parts of the fitted level, without the tooth and the lift."""
+        width = self.order + 4 * self.harmonics
+        return self._base(times, levels) @ self.coefficients[:width]
+
+    def _columns(self, run, phase, release, band):
+        parts = [self._fixed[run]]
+        times, levels = self.times[run], self._levels()[run]
+        if self.staircase:
+            powers = (levels[:, None] / (CODES - 1)) ** np.arange(self.step_order + 1)
+            parts.append(tooth(times - phase, band)[:, None] * powers)
+        if self.lift:
+            parts.append(self.lift_shape(times, release)[:, None])
+        return np.hstack(parts)
+
+    def _rows(self, phase=None, release=None):
+        phase = self.phase if phase is None else phase
+        release = self.release if release is None else release
+        rows = (self._columns(1, phase, release, self.bands[1])
+                - self._columns(0, phase, release, self.bands[0]))
+        return rows[np.all(self._seen(release), axis=0)]
+
+    def _seen(self, release):
+        """Crossings clear of the lift's jumps, one row of flags for each run.
+
+        A transition that falls in the gap that a jump leaves has its crossing at the jump,
+        whatever its level, so it is placed from the other run alone.
+        """
+        if not self.lift:
+            return np.ones((2, len(TRANSITIONS)), dtype=bool)
+        since = np.stack(self.times) - release
+        return (since < 1 - LIFT_GUARD) | (np.abs(since - np.round(since)) >= LIFT_GUARD)
+
+    def _solve(self, phase=None, release=None):
+        rows = self._rows(phase, release)
         target = np.ones(len(rows))
         coefficients, _, rank, _ = np.linalg.lstsq(rows, target, rcond=None)
         if rank < rows.shape[1]:
             raise MismatchedHistogramsError("no shift between the histograms: the ramp fit is singular")
         left = rows @ coefficients - target
-        return coefficients, float(left @ left)
+        return coefficients, float(left @ left) / len(rows)
 
     def _adopt(self, coefficients, sum_of_squares):
+        self.coefficients = coefficients
         self.smooth = Legendre(np.concatenate(([0.0], coefficients[:self.order])), domain=self.window)
-        self.steps = coefficients[self.order:]
-        self.rms = np.sqrt(sum_of_squares / len(TRANSITIONS))
+        waves = coefficients[self.order:self.order + 4 * self.harmonics].reshape(2, 2, self.harmonics)
+        self.waves = waves[:, 0] - 1j * waves[:, 1]
+        used = self.order + 4 * self.harmonics
+        self.steps = np.zeros(self.step_order + 1)
+        if self.staircase:
+            self.steps = coefficients[used:used + self.step_order + 1]
+            used += self.step_order + 1
+        self.lift_size = coefficients[used] if self.lift else 0.0
+        self.rms = np.sqrt(sum_of_squares)
 
     def step(self, levels):
         return np.polynomial.polynomial.polyval(levels / (CODES - 1), self.steps)
 
-    def _levels(self):
-        return TRANSITIONS, TRANSITIONS + self.shift_lsb
+    def sampled(self, run):
+        """The fitted sampled level at each crossing of one run, in units of the shift."""
+        columns = self._columns(run, self.phase, self.release, self.bands[run])
+        return columns @ self.coefficients
+
+    def _shares(self):
+        """Share of each run in placing each transition: both, or the one clear of a jump."""
+        shares = self._seen(self.release).astype(float)
+        shares[:, shares.sum(axis=0) == 0] = 1
+        return shares / shares.sum(axis=0)
 
     def transitions(self):
         """Each transition placed from both runs, in units of the shift."""
-        sampled = [self.smooth(times) + self.step(levels) * tooth(times - self.phase, band)
-                   for times, levels, band in zip(self.times, self._levels(), self.bands)]
-        return (sampled[0] + sampled[1] - 1) / 2
+        shares = self._shares()
+        return shares[0] * self.sampled(0) + shares[1] * (self.sampled(1) - 1)
+
+    def noise_gain(self):
+        """Largest standard deviation of an endpoint INL for unit noise on every shift equation."""
+        columns = [self._columns(run, self.phase, self.release, self.bands[run]) for run in (0, 1)]
+        shares = self._shares()
+        placing = shares[0][:, None] * columns[0] + shares[1][:, None] * columns[1]
+        placing -= placing[0]
+        placing -= np.outer(np.linspace(0, 1, len(placing)), placing[-1])
+        fitted = np.linalg.pinv(self._rows())
+        return float(np.sqrt(((placing @ fitted) ** 2).sum(axis=1)).max())
+
+    def _release_guess(self):
+        """Release time from the lower run's first transitions, taken back to the rest level."""
+        times = self.times[self.lower][:4]
+        slope, start = np.polyfit(times, TRANSITIONS[:4], 1)
+        return (REST_LEVEL - start) / slope
+
+    def lift_shape(self, times, release):
+        """Codes by which the first live sample lies below the floor, for every sample after it.
+
+        The first period's levels against time are the lower run's first transitions, joined
+        to the rest level at the release.
+        """
+        first = self.times[self.lower][:LIFT_FLOOR + 2]
+        release = min(release, first[0] - 1e-6)
+        knots = np.concatenate(([release], first))
+        levels = np.concatenate(([REST_LEVEL], TRANSITIONS[:LIFT_FLOOR + 2]))
+        since = times - release
+        level = np.interp(release + since % 1, knots, levels)
+        return np.where(since >= 1, np.maximum(LIFT_FLOOR - level, 0.0), 0.0)
+
+    def _search_release(self):
+        for span in (RELEASE_SPAN, 2 * RELEASE_SPAN / (RELEASE_STEPS - 1)):
+            grid = self.release + np.linspace(-span, span, RELEASE_STEPS)
+            sums = [self._solve(release=release)[1] for release in grid]
+            self.release = grid[int(np.argmin(sums))]
 
     def _update_bands(self):
         """Half width of each ordered band: the step over the slope of the ramp between falls."""
         # with the histograms swapped the shift, and so every level in its units, is negative
         sign = np.sign(self.shift_lsb)
-        slope = self.smooth.deriv()
         bands = []
         for times, levels in zip(self.times, self._levels()):
             step = sign * self.step(levels)
-            rise = sign * slope(times) + step
+            slope = (self._smooth_part(times + SLOPE_DELTA, levels)
+                     - self._smooth_part(times - SLOPE_DELTA, levels)) / (2 * SLOPE_DELTA)
+            rise = sign * slope + step
             if np.any(rise <= 0):
                 raise MismatchedHistogramsError("no shift between the histograms: the fitted ramp does not rise")
             bands.append(np.clip(step / rise, 0, 0.4))
         self.bands = tuple(bands)
+
+    def _update_shift(self):
         levels = self.transitions()
         self.shift_lsb = (CODES - 2) / (levels[-1] - levels[0])
+        self._fixed = self._fixed_columns()

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -20,6 +21,13 @@ SHIFT = 10.02
 NOISE = 0.18
 SLOPE = 0.047 / (0.8 / 1032)
 TRACK_DELAY = 0.1
+TRACK = 0.219
+REST = 0.4
+FLOOR = 18
+SAMPLES_PER_CODE = 32
+SLOW_TRACK = 0.25
+LOSS_AT_TRACK = 1 - TRACK
+LIFT = 0.06
 FC_PER_TRACK = 1e-15 / 20e-12 / (0.8 / 1032)
 
 QUADRATIC = lambda t: SLOPE * t * (1 - 0.0015 * t)  # noqa: E731
@@ -47,39 +55,87 @@ def endpoint_inl(transitions):
     return np.concatenate(([np.nan], (transitions - transitions[0]) / width - (index - 1)))
 
 
-def histograms(transitions, ramp, loss=NO_LOSS, shift=SHIFT, noise=NOISE, seed=2):
+def track_time(released):
+    """Time spent tracking since the release, for samples taken `released` after it.
+
+    Each track is the TRACK before its sample, so a release inside a track leaves only the
+    rest of that track.
+    """
+    whole = np.floor(np.maximum(released, 0))
+    return TRACK * whole + np.minimum(np.maximum(released, 0) - whole, TRACK)
+
+
+def histograms(transitions, ramp, loss=NO_LOSS, shift=SHIFT, noise=NOISE, seed=2, slow_track=0.0,
+               lift=0.0, ramps=RAMPS, spare=SPARE, track_delay=TRACK_DELAY):
     """Both runs of the self-test, interleaved ramp by ramp over two whole cycles.
 
     Every period starts with the previous ramp's peak (code 1023), holds the ramp at its
-    rest level until HOLD and then releases it. Each track after the release takes
-    loss(level) LSB from the ramp.
+    rest level until HOLD and then releases it. The ramp's slope is lower by slow_track during
+    each track. Each track after the release takes loss(level) LSB from the ramp. After the
+    first live sample s1, every later sample is lifted by lift * (18 - s1) when s1 is below
+    18 (the floor of 10 and the 8 offset units).
     """
     rng = np.random.default_rng(seed)
-    ramp_index = np.arange(2 * RAMPS)
-    phase = ((-ramp_index * SPARE) % RAMPS) / RAMPS
+    period = 23 + spare / ramps
+    ramp_index = np.arange(2 * ramps)
+    phase = ((-ramp_index * spare) % ramps) / ramps
     times = phase[:, None] + np.arange(25)
     released = times - HOLD
-    smooth = np.where(released > 0, ramp(np.maximum(released, 0)), 0.4)
+    charged = np.maximum(released, 0) - slow_track * track_time(released)
+    smooth = np.where(released > 0, ramp(charged), REST)
 
-    # staircase, one track at a time
+    # staircase and lift, one track at a time
     taken = np.zeros(len(ramp_index))
+    live = np.zeros(len(ramp_index), dtype=bool)
     sampled = np.empty_like(smooth)
     for sample in range(times.shape[1]):
         sampled[:, sample] = smooth[:, sample] - taken
-        taken += np.where(released[:, sample] + TRACK_DELAY > 0, loss(sampled[:, sample]), 0)
+        taken += np.where(released[:, sample] + track_delay > 0, loss(sampled[:, sample]), 0)
+        first = (released[:, sample] > 0) & ~live
+        taken[first] -= lift * np.maximum(FLOOR - sampled[first, sample], 0)
+        live |= first
     sampled += noise * rng.standard_normal(sampled.shape)
 
     counts = []
     for run in (0, 1):
-        ramps = ramp_index % 2 == run
-        codes = np.searchsorted(transitions + shift * run, sampled[ramps], side="right")
+        ramps_of_run = ramp_index % 2 == run
+        codes = np.searchsorted(transitions + shift * run, sampled[ramps_of_run], side="right")
         codes[:, 0] = CODES - 1
-        counts.append(np.bincount(codes[times[ramps] < PERIOD], minlength=CODES))
+        counts.append(np.bincount(codes[times[ramps_of_run] < period], minlength=CODES))
     return counts[0], counts[1]
 
 
 def worst_error(estimated, known):
     return np.nanmax(np.abs(estimated - known))
+
+
+def ramp_of_step(step, slow_track=SLOW_TRACK, bend=0.0015):
+    """Quadratic ramp that rises by `step` LSB a conversion at its start, its track included."""
+    rate = step / (1 - slow_track * TRACK)
+    return lambda charged: rate * charged * (1 - bend * charged)
+
+
+def track_pair(transitions, step=SLOPE, lift=0.0, noise=NOISE, slow_track=SLOW_TRACK, bend=0.0015,
+               loss=TYPICAL_LOSS):
+    """Both runs under a ramp that is slower during each track, with the loss taken as the
+    track starts, over one cycle of about 32 samples per code. Returns them with the cycle."""
+    ramps = round(SAMPLES_PER_CODE * step) | 1
+    spare = round(0.3 * ramps)
+    while math.gcd(spare, ramps) != 1:
+        spare += 1
+    off, on = histograms(transitions, ramp_of_step(step, slow_track, bend), loss, noise=noise,
+                         slow_track=slow_track, lift=lift, ramps=ramps, spare=spare,
+                         track_delay=LOSS_AT_TRACK)
+    return off, on, ramps, 23 + spare / ramps
+
+
+def wave(inl, period):
+    """Complex amplitude of a sine of `period` codes in an INL, beside a quadratic."""
+    index = np.arange(CODES - 1)
+    angle = 2 * np.pi * index / period
+    basis = np.stack([np.cos(angle), np.sin(angle), np.ones(CODES - 1), index, index ** 2], axis=1)
+    cosine, sine = np.linalg.lstsq(basis, inl[1:], rcond=None)[0][:2]
+    return cosine - 1j * sine
 
 
 @pytest.fixture(scope="module")
@@ -167,6 +223,91 @@ def test_linear_ramp_matches_code_density(chip, noise, bound):
 def test_other_shift_found(chip):
     off, on = histograms(chip, QUADRATIC, TYPICAL_LOSS, shift=20.5, noise=0.0)
     assert estimator.estimate(off, on, RAMPS).shift == pytest.approx(20.5, abs=0.05)
+
+
+def first_harmonic(step=SLOPE, slow_track=SLOW_TRACK):
+    """First harmonic of a ramp slower by slow_track during each track, at its start."""
+    drop = slow_track * step / (1 - slow_track * TRACK)
+    return 2 * drop * (1 - np.exp(-2j * np.pi * TRACK)) / (2 * np.pi) ** 2
+
+
+# The bars below are the errors seen at 32 samples per code with some margin. The
+# converter's own INL is a bow of 0.8 LSB, so an INL twice the size or of the wrong sign
+# misses every one of them.
+@pytest.mark.parametrize("noise, bound, dnl_bound", [(0.0, 0.25, 0.2), (NOISE, 0.3, 0.35)],
+                         ids=["exact", "noise"])
+def test_ramp_slower_during_track(chip, noise, bound, dnl_bound):
+    off, on, ramps, period = track_pair(chip, noise=noise)
+    known = endpoint_inl(chip)
+    result = estimator.estimate(off, on, ramps, period=period)
+    assert worst_error(result.inl, known) < bound
+    assert worst_error(result.dnl, np.append(np.diff(known), np.nan)) < dnl_bound
+    assert result.shift == pytest.approx(SHIFT, abs=0.05)
+    assert abs(result.harmonics[0, 0] - first_harmonic()) < 0.3
+
+    # a sawtooth alone cannot follow the slower tracks
+    sawtooth = estimator.estimate(off, on, ramps, period=period, harmonics=0)
+    assert worst_error(sawtooth.inl, known) > 2 * bound
+
+
+@pytest.mark.parametrize("noise, bound", [(0.0, 0.25), (NOISE, 0.3)], ids=["exact", "noise"])
+def test_converter_inl_at_the_step_period_kept(chip, noise, bound):
+    # bit 6 of the array weighs 64 codes, about the ramp's rise a conversion
+    transitions = chip + 0.3 * np.sin(2 * np.pi * np.arange(CODES - 1) / 64)
+    known = endpoint_inl(transitions)
+    off, on, ramps, period = track_pair(transitions, noise=noise)
+    result = estimator.estimate(off, on, ramps, period=period)
+    assert worst_error(result.inl, known) < bound
+    assert abs(wave(known, 64)) == pytest.approx(0.29, abs=0.01)
+    assert abs(wave(result.inl, 64) - wave(known, 64)) < 0.01
+
+
+@pytest.mark.parametrize("step, bound", [(55.0, 0.35), (SLOPE, 0.35), (67.0, 0.35)],
+                         ids=["step_55", "step_60_6", "step_67"])
+def test_step_of_each_corner(chip, step, bound):
+    off, on, ramps, period = track_pair(chip, step=step, lift=LIFT)
+    result = estimator.estimate(off, on, ramps, period=period)
+    assert worst_error(result.inl, endpoint_inl(chip)) < bound
+    assert result.shift == pytest.approx(SHIFT, abs=0.05)
+    assert result.noise_gain < 2
+
+
+def test_harmonic_at_step_over_shift_not_seen(chip):
+    # a plain linear ramp rising exactly 6 shifts a conversion
+    off, on, ramps, period = track_pair(chip, step=6 * SHIFT, slow_track=0.0, bend=0.0,
+                                        noise=0.0, loss=NO_LOSS)
+    known = endpoint_inl(chip)
+    four = estimator.estimate(off, on, ramps, period=period)
+    six = estimator.estimate(off, on, ramps, period=period, harmonics=6)
+    assert worst_error(four.inl, known) < 0.08 and four.noise_gain < 2
+    assert worst_error(six.inl, known) > 0.3 and six.noise_gain > 5
+
+
+@pytest.mark.parametrize("lift, noise, bound", [
+    (0.0, 0.0, 0.25), (0.0, NOISE, 0.3),
+    (LIFT, 0.0, 0.3), (LIFT, NOISE, 0.4),
+    (0.1, 0.0, 0.25), (0.1, NOISE, 0.3),
+], ids=["absent", "absent_noise", "lift", "lift_noise", "large_lift", "large_lift_noise"])
+def test_second_track_lift(chip, lift, noise, bound):
+    off, on, ramps, period = track_pair(chip, lift=lift, noise=noise)
+    known = endpoint_inl(chip)
+    result = estimator.estimate(off, on, ramps, period=period)
+    assert worst_error(result.inl, known) < bound
+    assert result.lift == pytest.approx(lift, abs=0.025)
+    assert result.release == pytest.approx(HOLD - 1, abs=0.04)
+    if lift > 0.08:
+        unfitted = estimator.estimate(off, on, ramps, period=period, lift=False)
+        assert worst_error(unfitted.inl, known) > bound
+
+
+@pytest.mark.parametrize("noise, bound", [(0.0, 0.05), (NOISE, 0.35)], ids=["exact", "noise"])
+def test_second_track_lift_on_plain_ramp(chip, noise, bound):
+    off, on, ramps, period = track_pair(chip, lift=LIFT, noise=noise, slow_track=0.0)
+    result = estimator.estimate(off, on, ramps, period=period)
+    assert worst_error(result.inl, endpoint_inl(chip)) < bound
+    assert result.lift == pytest.approx(LIFT, abs=0.01 if noise == 0 else 0.02)
+    # the jumps sit where the first live sample changes, one period after the release
+    assert result.release == pytest.approx(HOLD - 1, abs=0.008)
 
 
 def test_empty_histogram_refused(quadratic_pair):
