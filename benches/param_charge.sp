@@ -31,33 +31,35 @@ vtrack track 0 pulse(0 {vdd} 0.2u 0.1n 0.1n 249.9n 1u)
 vsample sample 0 pulse({vdd} 0 0.41875u 0.1n 0.1n 781.15n 1u)
 vdrive drive 0 pulse({vdd} 0 0.2u 0.1n 0.1n 281.15n 1u)
 
-* restored state of each frame, set at c0 rising: frame 0 leads in, frame 1 has every unit at
-* ground, frame 2 the offset units alone, frames 3 to 12 one binary bit each with the offset
-* units, frame 13 the termination unit with the offset units
-vlvl0 lvl0 0 pwl(0 0 3.16875u 0 3.16885u {vdd} 4.16875u {vdd} 4.16885u 0)
-vlvl1 lvl1 0 pwl(0 0 4.16875u 0 4.16885u {vdd} 5.16875u {vdd} 5.16885u 0)
-vlvl2 lvl2 0 pwl(0 0 5.16875u 0 5.16885u {vdd} 6.16875u {vdd} 6.16885u 0)
-vlvl3 lvl3 0 pwl(0 0 6.16875u 0 6.16885u {vdd} 7.16875u {vdd} 7.16885u 0)
-vlvl4 lvl4 0 pwl(0 0 7.16875u 0 7.16885u {vdd} 8.16875u {vdd} 8.16885u 0)
-vlvl5 lvl5 0 pwl(0 0 8.16875u 0 8.16885u {vdd} 9.16875u {vdd} 9.16885u 0)
-vlvl6 lvl6 0 pwl(0 0 9.16875u 0 9.16885u {vdd} 10.16875u {vdd} 10.16885u 0)
-vlvl7 lvl7 0 pwl(0 0 10.16875u 0 10.16885u {vdd} 11.16875u {vdd} 11.16885u 0)
-vlvl8 lvl8 0 pwl(0 0 11.16875u 0 11.16885u {vdd} 12.16875u {vdd} 12.16885u 0)
-vlvl9 lvl9 0 pwl(0 0 12.16875u 0 12.16885u {vdd} 13.16875u {vdd} 13.16885u 0)
-vlvl10 lvl10 0 pwl(0 0 13.16875u 0 13.16885u {vdd})
-vlvl11 lvl11 0 pwl(0 {vdd} 1.16875u {vdd} 1.16885u 0 2.16875u 0 2.16885u {vdd})
+* Restored state of each frame, set at c0 rising. Frames 0 and 1 lead in from the operating
+* point. Then every state is held for two frames and read in the second, because vcm keeps
+* some of each track's step into the next frame: the offset units alone, one binary bit each
+* with the offset units, the termination unit with the offset units, every unit at ground, and
+* the offset units alone again, as a check that the frames repeat.
+vlvl0 lvl0 0 pwl(0 0 4.16875u 0 4.16885u {vdd} 6.16875u {vdd} 6.16885u 0)
+vlvl1 lvl1 0 pwl(0 0 6.16875u 0 6.16885u {vdd} 8.16875u {vdd} 8.16885u 0)
+vlvl2 lvl2 0 pwl(0 0 8.16875u 0 8.16885u {vdd} 10.16875u {vdd} 10.16885u 0)
+vlvl3 lvl3 0 pwl(0 0 10.16875u 0 10.16885u {vdd} 12.16875u {vdd} 12.16885u 0)
+vlvl4 lvl4 0 pwl(0 0 12.16875u 0 12.16885u {vdd} 14.16875u {vdd} 14.16885u 0)
+vlvl5 lvl5 0 pwl(0 0 14.16875u 0 14.16885u {vdd} 16.16875u {vdd} 16.16885u 0)
+vlvl6 lvl6 0 pwl(0 0 16.16875u 0 16.16885u {vdd} 18.16875u {vdd} 18.16885u 0)
+vlvl7 lvl7 0 pwl(0 0 18.16875u 0 18.16885u {vdd} 20.16875u {vdd} 20.16885u 0)
+vlvl8 lvl8 0 pwl(0 0 20.16875u 0 20.16885u {vdd} 22.16875u {vdd} 22.16885u 0)
+vlvl9 lvl9 0 pwl(0 0 22.16875u 0 22.16885u {vdd} 24.16875u {vdd} 24.16885u 0)
+vlvl10 lvl10 0 pwl(0 0 24.16875u 0 24.16885u {vdd} 26.16875u {vdd} 26.16885u 0)
+vlvl11 lvl11 0 pwl(0 {vdd} 26.16875u {vdd} 26.16885u 0 28.16875u 0 28.16885u {vdd})
 vlvl12 lvl12 0 0
 
 .control
 set num_threads=1
 set numdgt=10
 save i(vcramp) i(vlevel) v(vramp) v(track)
-tran 1n 14.2u
+tran 1n 30.2u
 
 let vref_v = @vref[dc]
 echo "charge_vref volt $&vref_v"
-let frame = 0
-foreach name lead zero base b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 term
+let frame = 3
+foreach name base b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 term zero again
   let t_from = 0.18u + frame*1u
   let t_to = t_from + 1u
   let q_cap = 1
@@ -72,7 +74,7 @@ foreach name lead zero base b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 term
     quit 1
   end
   echo "charge_frame $name coulomb $&q level $&level"
-  let frame = frame + 1
+  let frame = frame + 2
 end
 .endc
 

@@ -14,7 +14,7 @@ import sys
 
 import params
 
-FRAMES = ("lead", "zero", "base") + tuple("b%d" % bit for bit in range(10)) + ("term",)
+FRAMES = ("base",) + tuple("b%d" % bit for bit in range(10)) + ("term", "zero", "again")
 UNITS = dict([("b%d" % bit, 1 << bit) for bit in range(10)] + [("term", 1), ("offset", 8)])
 
 
@@ -90,10 +90,11 @@ def model_loads(values):
     """The model's share of each net: its capacitance to fixed nodes and its part of the top plate's.
 
     The top plate floats from the sampling instant to the next track, so its own capacitance to
-    fixed nodes gives the ramp a charge in proportion to each net's weight.
+    fixed nodes and the shift units, at ground at every track, give the ramp a charge in
+    proportion to each net's weight.
     """
     weight = values["weight"]
-    share = values["top_fixed"] / sum(weight[group] for group in params.SAMPLED)
+    share = (values["top_fixed"] + weight["shift"]) / (values["top_fixed"] + sum(weight.values()))
     return {group: values["fixed"][group] + share * weight[group] for group in UNITS}
 
 
@@ -117,7 +118,8 @@ def main():
     figures = {"pattern_ff": 1e15 * worst, "ratio_ff": 1e15 * ratio,
                "model_pattern_ff": 1e15 * model_worst, "model_ratio_ff": 1e15 * model_ratio,
                "model_diff_ff": 1e15 * max(abs(departures[net] - model_departures[net]) for net in UNITS),
-               "loss_fc": -1e15 * charges["base"]}
+               "loss_fc": -1e15 * charges["base"],
+               "repeat_ff": 1e15 * (charges["again"] - charges["base"]) / vref}
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     for group, seconds in sorted(corner.cpu.items()):

@@ -104,10 +104,14 @@ foreach key [array names place] {
 # outer side with only bit 9's line beside it, whose trim takes up the coupling.
 set groups {vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs}
 set outward [concat vbs [lrange $groups 0 end-1]]
+# in columns 15 and 17 the short lines of bits 4 and 3 run between the long ones
+set beside_centre {vbs vb9 vb4 vb7 vb3 vb5}
 for {set column 0} {$column < $columns} {incr column} {
     set order $groups
     if {$column < $columns / 2} {set order $outward}
     if {$column > $columns / 2} {set order [lreverse $outward]}
+    if {$column == 15} {set order $beside_centre}
+    if {$column == 17} {set order [lreverse $beside_centre]}
     set present {}
     foreach group $order {
         for {set row 0} {$row < $rows} {incr row} {
