@@ -337,6 +337,76 @@ def ramp(corner):
     return ramp_values(simulate(corner, "ramp", "param_ramp.sp", "param_ramp"), corner.vdd)
 
 
+# track charge against single-bit restored codes
+
+CHARGE_FRAMES = ("base",) + tuple("b%d" % bit for bit in range(10)) + ("term", "zero", "again")
+CHARGE_UNITS = dict([("b%d" % bit, 1 << bit) for bit in range(10)] + [("term", 1), ("offset", 8)])
+CARRY_LIMIT = 0.5e-15
+
+
+def frame_charges(text):
+    """Charge that the ramp gains in each frame of param_charge, in coulombs, and VREF."""
+    charges = {}
+    vrefs = points(text, "charge_vref", ("volt",))
+    if len(vrefs) != 1 or not vrefs[0][0] > 0:
+        raise ParamError("charge: expected one positive charge_vref line")
+    for name, rows in points(text, "charge_frame", ("coulomb", "level"), keyed=True).items():
+        if name not in CHARGE_FRAMES or len(rows) != 1:
+            raise ParamError("charge: frame %s given %d times or unknown" % (name, len(rows)))
+        charges[name] = rows[0][0]
+    missing = [name for name in CHARGE_FRAMES if name not in charges]
+    if missing:
+        raise ParamError("charge: no frames %s" % ", ".join(missing))
+    return charges, vrefs[0][0]
+
+
+def net_loads(charges, vref):
+    """Each net's share of the charge a track gives the ramp, per volt of its restored level, in farads."""
+    loads = {"b%d" % bit: (charges["b%d" % bit] - charges["base"]) / vref for bit in range(10)}
+    loads["term"] = (charges["term"] - charges["base"]) / vref
+    loads["offset"] = (charges["base"] - charges["zero"]) / vref
+    return loads
+
+
+def top_share(weight, top_fixed):
+    """Part of a net's weight that reaches the ramp: the top plate floats in the hold, so its own
+    capacitance to fixed nodes and the shift units, at ground at every track, take it."""
+    return (top_fixed + weight["shift"]) / (top_fixed + sum(weight.values()))
+
+
+def model_loads(array_result):
+    """The model's own figure of each net's load, from the array's ac probes."""
+    share = top_share(array_result["weight"], array_result["top_fixed"])
+    return {group: array_result["fixed"][group] + share * array_result["weight"][group] for group in CHARGE_UNITS}
+
+
+def carried_fixed(array_result, loads):
+    """Fixed loads for the model: a net whose transistor load differs from the model's own figure
+    by more than CARRY_LIMIT takes the transistor's, less its part of the top plate."""
+    share = top_share(array_result["weight"], array_result["top_fixed"])
+    own = model_loads(array_result)
+    fixed = dict(array_result["fixed"])
+    carried = []
+    for group in CHARGE_UNITS:
+        if abs(loads[group] - own[group]) > CARRY_LIMIT:
+            fixed[group] = _positive("fixed " + group, loads[group] - share * array_result["weight"][group])
+            carried.append(group)
+    return fixed, carried
+
+
+def charge(corner, array_result):
+    """Transistor loads of every net from param_charge; the array's fixed loads carry them."""
+    charges, vref = frame_charges(simulate(corner, "charge", "param_charge.sp", "param_charge"))
+    loads = net_loads(charges, vref)
+    fixed, carried = carried_fixed(array_result, loads)
+    own = model_loads(array_result)
+    array_result["fixed"] = fixed
+    return {"loads": loads,
+            "figures": {"charge_carried_nets": len(carried),
+                        "charge_largest_carry_ff": 1e15 * max(abs(loads[g] - own[g]) for g in CHARGE_UNITS),
+                        "charge_repeat_ff": 1e15 * (charges["again"] - charges["base"]) / vref}}
+
+
 # track loss
 
 TRACK_LEVELS_MV = (50, 150, 250, 350, 450, 550, 650, 800)
@@ -608,34 +678,47 @@ def read_params(path, required=KEYS):
 # driver
 
 RUNS = {"array": array, "comparator": comparator, "noise": noise, "ramp": ramp, "vcm": vcm}
-ORDER = ("array", "comparator", "noise", "ramp", "track", "vcm")
+ORDER = ("array", "charge", "comparator", "noise", "ramp", "track", "vcm")
 
 
 def run_groups(corner, names):
-    """Runs the named groups at one corner: the array first when the track loss needs it, then the rest side by side."""
+    """Runs the named groups at one corner.
+
+    The array comes first when the charge or the track loss needs it. The charge then sets the
+    fixed loads that the track loss subtracts, so the track waits for it, and the other groups
+    run beside them.
+    """
     write_core(corner)
     results = {}
     wanted = [name for name in ORDER if name in names]
-    if "track" in wanted and "array" not in wanted:
+    if ("track" in wanted or "charge" in wanted) and "array" not in wanted:
         wanted.insert(0, "array")
     if "array" in wanted:
         results["array"] = array(corner)
 
     def job(name):
         def go():
-            if name == "track":
-                results[name] = track(corner, results["array"])
+            if name == "charge":
+                results[name] = charge(corner, results["array"])
             else:
                 results[name] = RUNS[name](corner)
         return go
 
-    _side_by_side([job(name) for name in wanted if name != "array"])
+    def loads_then_loss():
+        if "charge" in wanted:
+            job("charge")()
+        if "track" in wanted:
+            results["track"] = track(corner, results["array"])
+
+    jobs = [job(name) for name in wanted if name not in ("array", "charge", "track")]
+    _side_by_side(jobs + [loads_then_loss])
     values = {"vref": corner.vref, "vdd": corner.vdd, "corner": corner.name, "seed": corner.seed}
     shown = {}
     for name in ORDER:
         if name in results and name in names:
             result = dict(results[name])
             shown.update(result.pop("figures"))
+            result.pop("loads", None)
             values.update(result)
     return values, shown
 

@@ -5,7 +5,9 @@ At a track every bottom-plate net swings from its restored level to vs, and any 
 capacitance other than the MIM to the top plate passes its charge to the ramp. That charge
 follows the restored code unless every net's share is in proportion to its weight. The
 transistor run (benches/param_charge.sp) restores one group at a time with vs floating in the
-hold and the ramp on its own 20 pF; the model's figure comes from the array's parameter runs.
+hold and the ramp on its own 20 pF. The model's own figure, from the array's ac probes, is
+printed beside it; the selftest bench's model carries the transistor figure of every net where
+the two differ by more than 0.5 fF.
 """
 
 import itertools
@@ -14,54 +16,11 @@ import sys
 
 import params
 
-FRAMES = ("base",) + tuple("b%d" % bit for bit in range(10)) + ("term", "zero", "again")
-UNITS = dict([("b%d" % bit, 1 << bit) for bit in range(10)] + [("term", 1), ("offset", 8)])
+UNITS = params.CHARGE_UNITS
 
 
 class ChargeError(ValueError):
     pass
-
-
-def frame_charges(text):
-    """Charge that the ramp gains in each frame, in coulombs, and VREF."""
-    charges = {}
-    vref = None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["charge_vref"]:
-            if len(words) != 3 or words[1] != "volt" or vref is not None:
-                raise ChargeError("garbled line: %r" % line)
-            vref = _number(words[2], line)
-        elif words[:1] == ["charge_frame"]:
-            if len(words) != 6 or words[2] != "coulomb" or words[4] != "level" or words[1] not in FRAMES:
-                raise ChargeError("garbled line: %r" % line)
-            if words[1] in charges:
-                raise ChargeError("frame %s given twice" % words[1])
-            charges[words[1]] = _number(words[3], line)
-    missing = [frame for frame in FRAMES if frame not in charges]
-    if missing or vref is None:
-        raise ChargeError("no charge of frames %s or no vref" % (missing or "") if missing else "no vref line")
-    if not vref > 0:
-        raise ChargeError("vref is %g V" % vref)
-    return charges, vref
-
-
-def _number(word, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise ChargeError("garbled number in: %r" % line) from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise ChargeError("no number in: %r" % line)
-    return value
-
-
-def net_loads(charges, vref):
-    """Each net's share of the track charge per volt of its restored level, in farads."""
-    loads = {"b%d" % bit: (charges["b%d" % bit] - charges["base"]) / vref for bit in range(10)}
-    loads["term"] = (charges["term"] - charges["base"]) / vref
-    loads["offset"] = (charges["base"] - charges["zero"]) / vref
-    return loads
 
 
 def pattern(loads, units=UNITS):
@@ -86,27 +45,15 @@ def pattern(loads, units=UNITS):
     return ratio, worst(ratio), {net: loads[net] - ratio * units[net] for net in nets}
 
 
-def model_loads(values):
-    """The model's share of each net: its capacitance to fixed nodes and its part of the top plate's.
-
-    The top plate floats from the sampling instant to the next track, so its own capacitance to
-    fixed nodes and the shift units, at ground at every track, give the ramp a charge in
-    proportion to each net's weight.
-    """
-    weight = values["weight"]
-    share = (values["top_fixed"] + weight["shift"]) / (values["top_fixed"] + sum(weight.values()))
-    return {group: values["fixed"][group] + share * weight[group] for group in UNITS}
-
-
 def main():
     try:
         corner = params.Corner.from_environment()
         params.write_core(corner)
-        text = params.simulate(corner, "charge", "param_charge.sp", "param_charge")
-        charges, vref = frame_charges(text)
-        loads = net_loads(charges, vref)
+        array_result = params.array(corner)
+        model = params.model_loads(array_result)
+        charges, vref = params.frame_charges(params.simulate(corner, "charge", "param_charge.sp", "param_charge"))
+        loads = params.net_loads(charges, vref)
         ratio, worst, departures = pattern(loads)
-        model = model_loads(params.array(corner))
         model_ratio, model_worst, model_departures = pattern(model)
     except (OSError, ValueError, params.ParamError) as error:
         print("track_charge: %s" % error, file=sys.stderr)

@@ -201,7 +201,7 @@ def test_core_without_ramp():
     assert not any(line.split()[:1] == ["xramp"] for line in text.splitlines())
     header = text.split(".subckt params_core", 1)[1].splitlines()[0].split()
     assert header[-2:] == ["vramp", "nbias"]
-    assert "xsampler" in text and "cwvb9" in text
+    assert "xsampler" in text and "xtrim9" in text
 
 
 def test_core_without_ramp_refuses_other_netlists():
