@@ -88,7 +88,7 @@ C {lab_pin.sym} 1520 370 0 0 {name=l45 lab=vb0}
 C {lab_pin.sym} 1480 400 0 0 {name=l46 lab=ng[0]}
 C {lab_pin.sym} 1520 430 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1520 400 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPob1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPob1 l=0.13u w=0.17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l49 lab=vref}
 C {lab_pin.sym} -20 800 0 0 {name=l50 lab=pg[1]}
 C {lab_pin.sym} 20 830 0 0 {name=l51 lab=vb1}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 320 770 0 0 {name=l53 lab=vb1}
 C {lab_pin.sym} 280 800 0 0 {name=l54 lab=ng[1]}
 C {lab_pin.sym} 320 830 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 320 800 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MPob2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MPob2 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l57 lab=vref}
 C {lab_pin.sym} 580 800 0 0 {name=l58 lab=pg[2]}
 C {lab_pin.sym} 620 830 0 0 {name=l59 lab=vb2}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 920 770 0 0 {name=l61 lab=vb2}
 C {lab_pin.sym} 880 800 0 0 {name=l62 lab=ng[2]}
 C {lab_pin.sym} 920 830 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 920 800 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPob3 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPob3 l=0.13u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l65 lab=vref}
 C {lab_pin.sym} 1180 800 0 0 {name=l66 lab=pg[3]}
 C {lab_pin.sym} 1220 830 0 0 {name=l67 lab=vb3}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1520 770 0 0 {name=l69 lab=vb3}
 C {lab_pin.sym} 1480 800 0 0 {name=l70 lab=ng[3]}
 C {lab_pin.sym} 1520 830 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1520 800 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPob4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPob4 l=0.13u w=0.76u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l73 lab=vref}
 C {lab_pin.sym} -20 1200 0 0 {name=l74 lab=pg[4]}
 C {lab_pin.sym} 20 1230 0 0 {name=l75 lab=vb4}
@@ -128,42 +128,42 @@ C {lab_pin.sym} 320 1170 0 0 {name=l77 lab=vb4}
 C {lab_pin.sym} 280 1200 0 0 {name=l78 lab=ng[4]}
 C {lab_pin.sym} 320 1230 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 320 1200 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MPob5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MPob5 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} 580 1200 0 0 {name=l82 lab=pg[5]}
 C {lab_pin.sym} 620 1230 0 0 {name=l83 lab=vb5}
 C {lab_pin.sym} 620 1200 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MNob5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MNob5 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l85 lab=vb5}
 C {lab_pin.sym} 880 1200 0 0 {name=l86 lab=ng[5]}
 C {lab_pin.sym} 920 1230 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 920 1200 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPob6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPob6 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l89 lab=vref}
 C {lab_pin.sym} 1180 1200 0 0 {name=l90 lab=pg[6]}
 C {lab_pin.sym} 1220 1230 0 0 {name=l91 lab=vb6}
 C {lab_pin.sym} 1220 1200 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNob6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNob6 l=0.13u w=0.31u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 0 {name=l93 lab=vb6}
 C {lab_pin.sym} 1480 1200 0 0 {name=l94 lab=ng[6]}
 C {lab_pin.sym} 1520 1230 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1520 1200 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPob7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPob7 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l97 lab=vref}
 C {lab_pin.sym} -20 1600 0 0 {name=l98 lab=pg[7]}
 C {lab_pin.sym} 20 1630 0 0 {name=l99 lab=vb7}
 C {lab_pin.sym} 20 1600 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=MNob7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=MNob7 l=0.13u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 0 {name=l101 lab=vb7}
 C {lab_pin.sym} 280 1600 0 0 {name=l102 lab=ng[7]}
 C {lab_pin.sym} 320 1630 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 320 1600 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MPob8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MPob8 l=0.13u w=6.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 0 {name=l105 lab=vref}
 C {lab_pin.sym} 580 1600 0 0 {name=l106 lab=pg[8]}
 C {lab_pin.sym} 620 1630 0 0 {name=l107 lab=vb8}
 C {lab_pin.sym} 620 1600 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MNob8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MNob8 l=0.13u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 0 {name=l109 lab=vb8}
 C {lab_pin.sym} 880 1600 0 0 {name=l110 lab=ng[8]}
 C {lab_pin.sym} 920 1630 0 0 {name=l111 lab=vss}
@@ -173,13 +173,13 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l113 lab=vref}
 C {lab_pin.sym} 1180 1600 0 0 {name=l114 lab=pg[9]}
 C {lab_pin.sym} 1220 1630 0 0 {name=l115 lab=vb9}
 C {lab_pin.sym} 1220 1600 0 0 {name=l116 lab=vdd}
-T {tau 2 ns on 3.2 pF at ss_cold; nwell on vdd so a high ramp on vb9 forward-biases nothing} 1240 1640 0 0 0.2 0.2 {}
+T {4.35 pF of net with its bus coupling; every pull-up keeps this 2.75 um a pF. nwell on vdd so a high ramp on vb9 forward-biases nothing} 1240 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MNob9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 0 {name=l117 lab=vb9}
 C {lab_pin.sym} 1480 1600 0 0 {name=l118 lab=ng[9]}
 C {lab_pin.sym} 1520 1630 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1520 1600 0 0 {name=l120 lab=vss}
-T {scaled with the group, rc kept equal} 1540 1640 0 0 0.2 0.2 {}
+T {every pull-down keeps this 0.46 um a pF} 1540 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MPobt l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l121 lab=vref}
 C {lab_pin.sym} -20 2000 0 0 {name=l122 lab=pg[10]}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 320 1970 0 0 {name=l125 lab=vbt}
 C {lab_pin.sym} 280 2000 0 0 {name=l126 lab=ng[10]}
 C {lab_pin.sym} 320 2030 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 320 2000 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MPobo l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MPobo l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1970 0 0 {name=l129 lab=vref}
 C {lab_pin.sym} 580 2000 0 0 {name=l130 lab=pg[11]}
 C {lab_pin.sym} 620 2030 0 0 {name=l131 lab=vbo}
@@ -283,3 +283,25 @@ C {sg13g2_pr/cap_cmim.sym} 0 3600 0 0 {name=Cvref[39:0] model=cap_cmim w=40e-6 l
 C {lab_pin.sym} 0 3570 0 0 {name=l205 lab=vref}
 C {lab_pin.sym} 0 3630 0 0 {name=l206 lab=vss}
 T {96 pF: msb step dips vref 13 mV, tau 1 ns} 40 3640 0 0 0.2 0.2 {}
+T {2.27 pF of net} 640 1640 0 0 0.2 0.2 {}
+T {2.27 pF of net} 940 1670 0 0 0.2 0.2 {}
+T {1.27 pF of net} 40 1640 0 0 0.2 0.2 {}
+T {1.27 pF of net} 340 1670 0 0 0.2 0.2 {}
+T {0.68 pF of net} 1240 1240 0 0 0.2 0.2 {}
+T {0.68 pF of net} 1540 1270 0 0 0.2 0.2 {}
+T {0.47 pF of net, half of it coupling to the b4, b7 and b6 buses} 640 1240 0 0 0.2 0.2 {}
+T {0.47 pF of net} 940 1270 0 0 0.2 0.2 {}
+T {0.28 pF of net, half of it coupling to the b5 and b3 buses} 40 1240 0 0 0.2 0.2 {}
+T {kit minimum} 340 1270 0 0 0.2 0.2 {}
+T {0.14 pF of net} 1240 840 0 0 0.2 0.2 {}
+T {kit minimum} 1540 870 0 0 0.2 0.2 {}
+T {80 fF of net} 640 840 0 0 0.2 0.2 {}
+T {kit minimum} 940 870 0 0 0.2 0.2 {}
+T {62 fF of net} 40 840 0 0 0.2 0.2 {}
+T {kit minimum} 340 870 0 0 0.2 0.2 {}
+T {kit minimum} 1240 440 0 0 0.2 0.2 {}
+T {kit minimum} 1540 470 0 0 0.2 0.2 {}
+T {kit minimum} 40 2040 0 0 0.2 0.2 {}
+T {kit minimum} 340 2070 0 0 0.2 0.2 {}
+T {0.12 pF of net} 640 2040 0 0 0.2 0.2 {}
+T {kit minimum} 940 2070 0 0 0.2 0.2 {}
