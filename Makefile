@@ -85,7 +85,7 @@ plots: all
 	python3 benches/plots.py doc
 
 # outside CI: the self-test's model cases (shift of 10.05 LSB, 3 sigma of offset each way,
-# a drifting shift), each with the bottom-plate nets balanced
+# a drifting shift) on the built array
 selftest-cases: all
 	signoff sim signoff/chramp.toml selftest_cases --corner tt
 

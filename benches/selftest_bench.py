@@ -23,24 +23,21 @@ SAMPLES_PER_CODE = 32
 CONVERSION = 1.0e-6
 NOISE_SEED = 5
 
-# Model cases, each a change to this corner's parameters. balanced_nets gives every
-# binary group's bottom-plate net a capacitance to fixed nodes in proportion to its
-# weight, at bit 9's ratio: the array that the nets' balancing aims at, not the built one.
+# model cases, each a change to this corner's parameters
 CASES = {
     "nominal": {},
-    "balanced_nets": {"balanced": True},
     "shift_10_05": {"shift_scale": 1.005},
     "offset_plus_3sigma": {"offset_sigmas": 3.0},
     "offset_minus_3sigma": {"offset_sigmas": -3.0},
     "shift_drift_0_2": {"shift_drift": 0.2},
 }
 OFFSET_SIGMA = 1.0e-3
-BINARY = tuple("b%d" % bit for bit in range(10))
 
 
 def ramp_cycle(values, vref):
     """Ramps q (odd) and p (coprime to q) for about 32 samples per code."""
-    charge = sum(values["weight"].values()) - values["weight"]["shift"] + values["ramp_cap"]
+    sampled = [group for group in values["weight"] if group != "shift"]
+    charge = values["ramp_cap"] + sum(values["weight"][group] + values["fixed"][group] for group in sampled)
     current = numpy.interp(vref / 2, *zip(*values["ramp_current"]))
     step_lsb = current * CONVERSION / charge / (vref / 1032)
     ramps = 2 * round(SAMPLES_PER_CODE * step_lsb / 2) + 1
@@ -62,10 +59,6 @@ def apply_case(values, cases):
             changed["offset"] += change["offset_sigmas"] * OFFSET_SIGMA
         if "shift_drift" in change:
             changed["shift_drift"] = change["shift_drift"]
-        if change.get("balanced"):
-            ratio = values["fixed"]["b9"] / values["weight"]["b9"]
-            for group in BINARY:
-                changed["fixed"][group] = ratio * values["weight"][group]
     return changed
 
 

@@ -6,15 +6,8 @@ xcdac vtop vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs 0 cdac
 xdacdrv vdd 0 vrefp vtop vrp sample drive ramp_en
 + lvl12 lvl11 lvl10 lvl9 lvl8 lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0
 + vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs dacdrv
+* the buses and the trim to vss
 xloads 0 vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs bottom_plate_loads
-
-* estimate of the planned trim to vss, 1.5 fF a unit on bits 9 to 5, in with trim = 1
-.param trim = 0
-ctrim9 vb9 0 {trim*800f}
-ctrim8 vb8 0 {trim*400f}
-ctrim7 vb7 0 {trim*200f}
-ctrim6 vb6 0 {trim*100f}
-ctrim5 vb5 0 {trim*50f}
 
 * comparator inputs as the load, held in reset
 xcomparator vdd 0 vtop vrp cmpclk nbias cmp comparator
