@@ -121,6 +121,10 @@ def convert_figures(text, vref_uv):
 
 def ramp_figures(text, vref):
     _refuse_failed(text, "ramp_failed")
+    clamp = _points(text, "ramp_clamp", ("rest_v", "clamp_ua"))
+    if len(clamp) != 1:
+        raise FigureError("expected one ramp_clamp line, got %d" % len(clamp))
+    rest_v, clamp_ua = clamp[0]
     runs = _points(text, "ramp_run", ("vin", "release_us", "v_50ns", "v_150ns", "top"), keyed=True)
     points = _points(text, "ramp_point", ("frame", "t_us", "v"), keyed=True)
     if sorted(runs) != sorted(RAMP_RUNS) or any(len(rows) != 1 for rows in runs.values()):
@@ -167,10 +171,13 @@ def ramp_figures(text, vref):
         raise FigureError("run a_vin0 differs from run a at %d of its %d samples on the ramp, expected all"
                           % (len(leaks), len(on_ramp)))
 
+    # the clamp's device can also give the ramp current (leakage from its well), which disturbs it as much
     return {"floor_mv": 1000 * max(starts),
             "top_v": min(tops),
             "phase_diff_lsb": max(differences) / lsb,
-            "vin_leak_lsb": max(leaks) / lsb}
+            "vin_leak_lsb": max(leaks) / lsb,
+            "rest_v": rest_v,
+            "clamp_ua": abs(clamp_ua)}
 
 
 def _reference_uv(text):

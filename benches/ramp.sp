@@ -18,6 +18,15 @@ cin vinp 0 2p
 vramp_en ramp_en 0 {vdd}
 vcmpclk cmpclk 0 0
 
+* the clamp on ramp blocks of their own, mirror on and ramp_clk low: one at rest, one held at 0.81 V
+xrest vdd_rest 0 ibias_rest vdd_rest 0 vramp_rest nbias_rest ramp
+vdd_rest vdd_rest 0 {vdd}
+ibias_rest vdd_rest ibias_rest 5u
+xclamp vdd_clamp 0 ibias_clamp vdd_clamp 0 vramp_clamp nbias_clamp ramp
+vdd_clamp vdd_clamp 0 {vdd}
+ibias_clamp vdd_clamp ibias_clamp 5u
+vclamp vramp_clamp 0 0.81
+
 * frames as sar_ctrl drives them, c0 falling at n us, 100 ps edges
 * the run starts in a conversion with the top plate on vcm, so the operating point has no floating node
 vtrack track 0 pulse(0 {vdd} 1u 0.1n 0.1n 249.9n 1u)
@@ -45,7 +54,7 @@ vlvl0 lvl0 0 pwl(0 {vdd})
 .options method=gear reltol=1e-5
 .control
 set num_threads=1
-save v(xcore.vramp) v(xcore.vb9) v(sample) v(ramp_rst)
+save v(xcore.vramp) v(xcore.vb9) v(sample) v(ramp_rst) v(vramp_rest)
 
 let vsup = @vdd[dc]
 let half = vsup/2
@@ -61,6 +70,18 @@ let reset_wave = vector(14)
 let sample_times = vector(frames + 1)
 let sample_levels = vector(frames + 1)
 let phase_a_levels = vector(frames + 1)
+
+* clamp level and the clamp's own current at 0.81 V, read from its device
+let rest_v = -1
+let clamp_ua = 1e9
+op
+let rest_v = v(vramp_rest)
+let clamp_ua = -1e6*@n.xclamp.xm16.nsg13_lv_pmos[ise]
+if rest_v le 0 or abs(clamp_ua) gt 1e8
+  echo "ramp_failed clamp operating point"
+  quit 1
+end
+echo "ramp_clamp rest_v $&rest_v clamp_ua $&clamp_ua"
 
 * ramp_rst as sar_ctrl makes it from a ramp_clk that rises at -0.68 us (phase a) or -0.18 us (phase b):
 * set at c4 falling of frame 1, cleared 3 us after the rise, set again at c4 falling of frame 24 after

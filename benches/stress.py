@@ -7,12 +7,18 @@ import sys
 import numpy as np
 
 RUNS = ("full", "over", "ramp")
-CHECKED = ("sampler", "cdac", "dacdrv")
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CHECKED = ("sampler", "cdac", "dacdrv", "ramp")
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 CAP_MODELS = ("cap_cmim",)
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
 GROUND = ("0", "gnd")
 MIN_POINTS = 100
+
+# a device has no channel while its gate is less than this above both its source and its drain
+# (below both, for a PMOS), and only then does its gate-to-bulk voltage stand across the oxide.
+# These are the kit's thresholds at L = 0.13 um, its highest, so a longer or hotter device
+# counts as off for longer than it is.
+THRESHOLD_V = {"nmos": 0.50, "pmos": 0.47}
 
 
 class FigureError(Exception):
@@ -102,7 +108,7 @@ def _nodes_and_model(words):
 
 
 def devices(cells_text, deck_text):
-    """(name, kind, terminal voltages' names) of every MOS and cap_cmim in the checked cells."""
+    """(name, kind, terminal nets) of every MOS (kind nmos or pmos) and cap_cmim in the checked cells."""
     subckts = {}
     current = None
     for card in _cards(cells_text):
@@ -145,52 +151,71 @@ def devices(cells_text, deck_text):
             if model in MOS_MODELS:
                 if len(terminals) != 4:
                     raise FigureError("%s: a MOS needs 4 terminals" % name)
-                found.append((name, "mos", [net(node) for node in terminals]))
+                found.append((name, MOS_MODELS[model], [net(node) for node in terminals]))
             elif model in CAP_MODELS:
                 if len(terminals) != 2:
                     raise FigureError("%s: a capacitor needs 2 terminals" % name)
                 found.append((name, "cap", [net(node) for node in terminals]))
             elif model not in RESISTOR_MODELS:
                 raise FigureError("%s: device model %s is not checked" % (name, model))
-    if not any(kind == "mos" for _, kind, _ in found) or not any(kind == "cap" for _, kind, _ in found):
+    if not any(kind in THRESHOLD_V for _, kind, _ in found) or not any(kind == "cap" for _, kind, _ in found):
         raise FigureError("no MOS or no capacitor found in %s" % ", ".join(CHECKED))
     return found
 
 
-def _peak(vectors, first, second):
-    def wave(net):
-        if net == "0":
-            return 0.0
-        for key in ("v(%s)" % net, net):
-            if key in vectors:
-                return vectors[key]
-        raise FigureError("net %s is not in the raw file" % net)
-    return float(np.max(np.abs(wave(first) - wave(second))))
+def _wave(vectors, net, points):
+    if net == "0":
+        return np.zeros(points)
+    for key in ("v(%s)" % net, net):
+        if key in vectors:
+            return vectors[key]
+    raise FigureError("net %s is not in the raw file" % net)
+
+
+def _gate_bulk_off(kind, drain, gate, source, bulk):
+    """Largest |gate - bulk| over the points where the device has no channel, 0 if it never lacks one."""
+    if kind == "nmos":
+        overdrive = np.maximum(gate - source, gate - drain)
+    else:
+        overdrive = np.maximum(source - gate, drain - gate)
+    off = overdrive < THRESHOLD_V[kind]
+    if not np.any(off):
+        return 0.0
+    return float(np.max(np.abs(gate - bulk)[off]))
 
 
 def stress_figures(found, runs):
-    """Largest |Vgs|, |Vgd|, |Vds|, bulk and capacitor voltage over every run, with the device of each."""
-    pairs = {"vgs_v": (1, 2), "vgd_v": (1, 0), "vds_v": (0, 2)}
-    bulk = ((1, 3), (0, 3), (2, 3))
-    worst = {name: (0.0, None) for name in ("vgs_v", "vgd_v", "vds_v", "cap_v", "bulk_v")}
+    """Largest oxide, drain-to-source and capacitor voltage over every run.
+
+    Every MOS is held at |Vgs|, |Vgd| and |Vds| at every point, and at |Vgb| where it has no
+    channel. Returns the figures and, for each, the device, the run and the terminal pair.
+    """
+    pairs = {"vgs_v": (1, 2, "gate-source"), "vgd_v": (1, 0, "gate-drain"), "vds_v": (0, 2, "drain-source")}
+    worst = {name: (0.0, None) for name in ("vgs_v", "vgd_v", "vds_v", "gate_bulk_v", "cap_v")}
 
     def keep(figure, value, where):
         if value > worst[figure][0] or worst[figure][1] is None:
             worst[figure] = (value, where)
 
     for run, vectors in runs.items():
-        if len(vectors.get("time", ())) < MIN_POINTS:
+        points = len(vectors.get("time", ()))
+        if points < MIN_POINTS:
             raise FigureError("run %s has fewer than %d points" % (run, MIN_POINTS))
         for name, kind, nets in found:
+            waves = [_wave(vectors, net, points) for net in nets]
             if kind == "cap":
-                keep("cap_v", _peak(vectors, nets[0], nets[1]), (name, run))
+                keep("cap_v", float(np.max(np.abs(waves[0] - waves[1]))), (name, run, "top-bottom"))
                 continue
-            for figure, (first, second) in pairs.items():
-                keep(figure, _peak(vectors, nets[first], nets[second]), (name, run))
-            keep("bulk_v", max(_peak(vectors, nets[first], nets[second]) for first, second in bulk), (name, run))
+            for figure, (first, second, pair) in pairs.items():
+                keep(figure, float(np.max(np.abs(waves[first] - waves[second]))), (name, run, pair))
+            keep("gate_bulk_v", _gate_bulk_off(kind, *waves), (name, run, "gate-bulk, no channel"))
+
     figures = {name: value for name, (value, _) in worst.items()}
-    figures["max_v"] = max(figures["vgs_v"], figures["vgd_v"], figures["vds_v"], figures["cap_v"])
-    return figures, {name: where for name, (_, where) in worst.items()}
+    places = {name: where for name, (_, where) in worst.items()}
+    highest = max(figures, key=figures.get)
+    figures["max_v"] = figures[highest]
+    places["max_v"] = places[highest]
+    return figures, places
 
 
 def main():
@@ -208,8 +233,10 @@ def main():
         return 1
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
-    for name, (device, run) in places.items():
-        print("stress: %s %.3f V at %s in run %s" % (name, figures[name], device, run), file=sys.stderr)
+    for name, place in places.items():
+        if place is not None:
+            device, run, pair = place
+            print("stress: %s %.3f V at %s (%s) in run %s" % (name, figures[name], device, pair, run), file=sys.stderr)
     return 0
 
 

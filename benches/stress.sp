@@ -1,4 +1,4 @@
-* stress: terminal voltages of the sampler, drivers, plate switches and array at full scale, over range and the ramp's peak
+* stress: terminal voltages of the ramp, sampler, drivers, plate switches and array at full scale, over range and the ramp at its clamp
 
 xsampler vdd 0 vinp vramp track ramp_en vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo sampler
 xcdac vtop vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs 0 cdac
@@ -6,11 +6,14 @@ xdacdrv vdd 0 vrefp vtop vrp sample drive ramp_en
 + lvl12 lvl11 lvl10 lvl9 lvl8 lvl7 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0
 + vb9 vb8 vb7 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vbt vbo vbs dacdrv
 
+* ramp_clk held low, so the ramp rests at its clamp whenever ramp_en is high
+xramp vdd 0 ibias ramp_en ramp_rst vramp nbias ramp
+vramp_rst ramp_rst 0 0
+cwramp vramp 0 50f
+
 * comparator inputs as the load, held in reset
 xcomparator vdd 0 vtop vrp cmpclk nbias cmp comparator
 vcmpclk cmpclk 0 0
-ibias vdd nbias 5u
-xmbias nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 * supplies and sources through their bench impedances
 vdd vdd 0 {vdd}
@@ -20,9 +23,8 @@ lref vref_l vrefp 1n
 vin vin_src 0 0.85
 rin vin_src vinp 1k
 cin vinp 0 2p
+ibias vdd ibias 5u
 vramp_en ramp_en 0 0
-vramp vramp_src 0 0
-rramp vramp_src vramp 100
 
 * one frame as sar_ctrl drives it: c0 falling at 0.2 us, the top plate opens at c4 rising,
 * every trial of an over-range input is kept, and the array is restored to 1023
@@ -70,9 +72,11 @@ save v(xdacdrv.ny[11]) v(xdacdrv.pg[0]) v(xdacdrv.pg[1]) v(xdacdrv.pg[2]) v(xdac
 save v(xdacdrv.pg[5]) v(xdacdrv.pg[6]) v(xdacdrv.pg[7]) v(xdacdrv.pg[8]) v(xdacdrv.pg[9]) v(xdacdrv.pg[10])
 save v(xdacdrv.pg[11]) v(xdacdrv.renb) v(xdacdrv.sampleb) v(xdacdrv.sg) v(xdacdrv.vcm) v(xdacdrv.vh)
 save v(xdacdrv.vl)
+save v(ibias) v(nbias) v(ramp_rst) v(xramp.pgate) v(xramp.nleg) v(xramp.clear) v(xramp.rst_b)
+save v(xramp.nand) v(xramp.clamp_bias)
 let vsup = @vdd[dc]
 
-* full scale and 50 mV over range in normal mode, then the ramp's peak in self-test
+* full scale and 50 mV over range in normal mode, then self-test with the ramp at its clamp
 foreach run 1 2 3
   if $run = 1
     set name = full
@@ -86,10 +90,23 @@ foreach run 1 2 3
     set name = ramp
     alter vin dc = 0.85
     alter vramp_en dc = vsup
-    alter vramp dc = vsup - 0.1
   end
   tran 0.5n 1.3u
   write stress_{$name}.raw
+
+  * the ramp starts from the operating point and must hold still until the first track.
+  * A ramp that charges from ground instead moves about 14 mV by then.
+  if $run = 3
+    let rest_start = -1
+    let rest_end = -1
+    meas tran rest_start find v(vramp) at=1n
+    meas tran rest_end find v(vramp) at=0.19u
+    if rest_start le 0 or rest_end le 0 or abs(rest_end - rest_start) gt 1e-3
+      echo "stress_failed: the ramp is not at rest before the track ($&rest_start V, $&rest_end V)"
+      quit 1
+    end
+    echo "ramp_v = $&rest_end"
+  end
 end
 .endc
 .end

@@ -184,14 +184,15 @@ RAMP_VIN = {"a": 0.8, "b": 0.8, "a_vin0": 0.0}
 RAMP_LSB = 0.8 / 1032
 
 
-def ramp_log(shift=None, curve=0.0, starts=None, tops=None, vin=None, release=None, leak_uv=None, frames=24):
+def ramp_log(shift=None, curve=0.0, starts=None, tops=None, vin=None, release=None, leak_uv=None, frames=24,
+             clamp_ua=6.2e-05):
     shift = shift or {}
     starts = starts or {}
     tops = tops or {}
     vin = dict(RAMP_VIN, **(vin or {}))
     release = dict(RAMP_RELEASE, **(release or {}))
     leak_uv = leak_uv or {}
-    lines = []
+    lines = ["ramp_clamp rest_v 1.127 clamp_ua %.6g" % clamp_ua]
     for name in ("a", "b", "a_vin0"):
         start = starts.get(name, 0.0001)
         lines.append("ramp_run %s vin %g release_us %g v_50ns %.6g v_150ns %.6g top %.6g"
@@ -251,6 +252,16 @@ def test_ramp_floor_below_ground_keeps_its_sign():
     assert result["floor_mv"] == pytest.approx(-0.4, abs=1e-3)
 
 
+def test_ramp_clamp_known_answer():
+    result = figures.ramp_figures(ramp_log(clamp_ua=0.0011), 0.8)
+    assert result["rest_v"] == pytest.approx(1.127)
+    assert result["clamp_ua"] == pytest.approx(0.0011)
+
+
+def test_ramp_clamp_current_into_the_ramp_counts_as_its_size():
+    assert figures.ramp_figures(ramp_log(clamp_ua=-0.0011), 0.8)["clamp_ua"] == pytest.approx(0.0011)
+
+
 def test_ramp_vin_leak_on_the_ramp_only():
     result = figures.ramp_figures(ramp_log(leak_uv={2: 500.0, 9: -77.5194, 12: 10.0}), 0.8)
     assert result["vin_leak_lsb"] == pytest.approx(0.1, abs=1e-4)
@@ -271,6 +282,11 @@ def test_ramp_vin_leak_on_the_ramp_only():
     ramp_log(release={"b": 3.32}),
     ramp_log(vin={"b": 0.4}),
     ramp_log(vin={"a_vin0": 0.8}),
+    "\n".join(line for line in ramp_log().splitlines() if not line.startswith("ramp_clamp")),
+    ramp_log() + "\nramp_clamp rest_v 1.1 clamp_ua 0.0001",
+    ramp_log().replace("clamp_ua 6.2e-05", "clamp_ua nan"),
+    ramp_log().replace("rest_v 1.127 clamp_ua", "rest_v 1.127 clamp", 1),
+    ramp_log() + "\nramp_failed clamp operating point",
 ])
 def test_ramp_refuses_missing_or_garbled(text):
     with pytest.raises(figures.FigureError):

@@ -58,10 +58,12 @@ def write_raw(path, vectors, binary=True):
 
 
 def waves(gate=2.0, source=0.5, drain=0.3, vref=0.8, drive=1.2, vtop=0.4, points=200):
-    ones = np.ones(points)
-    return {"time": np.linspace(0, 1e-6, points), "v(vdd)": 1.2 * ones, "v(vin)": source * ones,
-            "v(gate)": gate * ones, "v(vs)": drain * ones, "v(vtop)": vtop * ones,
-            "v(vref)": vref * ones, "v(drive)": drive * ones}
+    """Each argument a level, or a list of levels that share the run equally."""
+    def wave(levels):
+        return np.repeat(np.atleast_1d(np.asarray(levels, dtype=float)), points // np.size(levels))
+    return {"time": np.linspace(0, 1e-6, points), "v(vdd)": wave(1.2), "v(vin)": wave(source),
+            "v(gate)": wave(gate), "v(vs)": wave(drain), "v(vtop)": wave(vtop),
+            "v(vref)": wave(vref), "v(drive)": wave(drive)}
 
 
 def figures_of(tmp_path, runs, cells=CELLS, deck=DECK):
@@ -84,14 +86,51 @@ def test_known_answer(tmp_path):
     assert figures["cap_v"] == pytest.approx(1.7)
     assert places["cap_v"][0] == "xsampler.xcb"
     assert figures["max_v"] == pytest.approx(1.7)
-    # ms's gate against its grounded bulk
-    assert figures["bulk_v"] == pytest.approx(2.0)
+    # ms conducts, so its 2 V to the grounded bulk is not across the oxide; the pmos is off
+    # with its gate at its bulk
+    assert figures["gate_bulk_v"] == 0
+
+
+def test_max_names_device_run_and_pair(tmp_path):
+    figures, places = figures_of(tmp_path, {"full": waves(), "ramp": waves(gate=2.3)})
+    assert figures["max_v"] == pytest.approx(2.0)
+    assert places["max_v"] == ("xsampler.xms", "ramp", "gate-drain")
+
+
+def test_gate_bulk_of_nmos_only_without_channel(tmp_path):
+    # on at 2.3 V (1.8 V over its source), then off at 0.75 V (0.45 V over its source)
+    figures, places = figures_of(tmp_path, {"full": waves(gate=[2.3, 0.75])})
+    assert figures["gate_bulk_v"] == pytest.approx(0.75)
+    assert places["gate_bulk_v"] == ("xsampler.xms", "full", "gate-bulk, no channel")
+
+
+def test_gate_bulk_of_pmos_only_without_channel(tmp_path):
+    # on at 0 V (0.8 V below its source), then off at 0.5 V (0.3 V below its source), bulk at 1.2 V
+    figures, places = figures_of(tmp_path, {"full": waves(gate=0.6, drive=[0.0, 0.5])})
+    assert figures["gate_bulk_v"] == pytest.approx(0.7)
+    assert places["gate_bulk_v"][0] == "xdacdrv.xmp"
+
+
+def test_gate_bulk_worst_in_both_orders(tmp_path):
+    low = waves(gate=0.75)
+    high = waves(gate=0.9, source=0.45, drain=0.45)
+    for runs in ({"full": low, "ramp": high}, {"full": high, "ramp": low}):
+        figures, places = figures_of(tmp_path, runs)
+        assert figures["gate_bulk_v"] == pytest.approx(0.9)
+        assert places["gate_bulk_v"][1] == [run for run, vectors in runs.items() if vectors is high][0]
+
+
+def test_gate_bulk_without_bulk_wave_fails(tmp_path):
+    vectors = waves()
+    del vectors["v(vdd)"]
+    with pytest.raises(stress.FigureError, match="vdd"):
+        figures_of(tmp_path, {"full": vectors})
 
 
 def test_devices_map_ports_and_inner_nets():
     found = {name: (kind, nets) for name, kind, nets in stress.devices(CELLS, DECK)}
-    assert found["xsampler.xms"] == ("mos", ["vs", "gate", "vin", "0"])
-    assert found["xdacdrv.xmp"] == ("mos", ["vs", "drive", "vref", "vdd"])
+    assert found["xsampler.xms"] == ("nmos", ["vs", "gate", "vin", "0"])
+    assert found["xdacdrv.xmp"] == ("pmos", ["vs", "drive", "vref", "vdd"])
     assert found["xcdac.xcu[0]"] == ("cap", ["vtop", "vs"])
     assert "xcomparator.xmin" not in found
     assert "xdacdrv.xr" not in found

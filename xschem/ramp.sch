@@ -97,3 +97,21 @@ C {lab_pin.sym} 1020 230 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 200 0 0 {name=l96 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 1020 200 0 0 {name=l97 sig_type=std_logic lab=vss}
 T {w 1u: nand pull-down, series pair} 1070 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M14 l=4u w=4.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 430 0 0 {name=l101 sig_type=std_logic lab=clamp_bias}
+C {lab_pin.sym} -20 400 0 0 {name=l102 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 20 400 0 0 {name=l103 sig_type=std_logic lab=vdd}
+T {w 4.25u l 4u: a quarter of the ramp copy (0.37 uA) biases the clamp's gate and stops with the mirror} 70 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M15 l=46u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 370 0 0 {name=l104 sig_type=std_logic lab=clamp_bias}
+C {lab_pin.sym} 520 430 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 400 0 0 {name=l106 sig_type=std_logic lab=clamp_bias}
+C {lab_pin.sym} 520 400 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {w 0.3u l 46u: long diode in strong inversion, 0.81 V at ff_hot. Its Vgs rises with temperature a little faster than the clamp's Vsg falls, so the clamp sits 35 mV lower at 0 C than at 105 C instead of 0.1 to 0.2 V higher} 570 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M16 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 0 {name=l108 sig_type=std_logic lab=vramp}
+C {lab_pin.sym} 1020 430 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 400 0 0 {name=l110 sig_type=std_logic lab=clamp_bias}
+C {lab_pin.sym} 1020 400 0 0 {name=l111 sig_type=std_logic lab=vdd}
+T {w 8u l 1u: peak clamp at 1.125 V (ff_hot). The ramp drives its source while gate and bulk are held, so its current falls tenfold per 80 mV at 105 C and is 0.06 nA at 0.81 V} 1070 380 0 0 0.2 0.2 {}
