@@ -18,10 +18,7 @@ cin vinp 0 2p
 vramp_en ramp_en 0 {vdd}
 vcmpclk cmpclk 0 0
 
-* the clamp on ramp blocks of their own, mirror on and ramp_clk low: one at rest, one held at 0.81 V
-xrest vdd_rest 0 ibias_rest vdd_rest 0 vramp_rest nbias_rest ramp
-vdd_rest vdd_rest 0 {vdd}
-ibias_rest vdd_rest ibias_rest 5u
+* the clamp on a ramp block of its own, mirror on, ramp_clk low and its node held at 0.81 V
 xclamp vdd_clamp 0 ibias_clamp vdd_clamp 0 vramp_clamp nbias_clamp ramp
 vdd_clamp vdd_clamp 0 {vdd}
 ibias_clamp vdd_clamp ibias_clamp 5u
@@ -54,7 +51,7 @@ vlvl0 lvl0 0 pwl(0 {vdd})
 .options method=gear reltol=1e-5
 .control
 set num_threads=1
-save v(xcore.vramp) v(xcore.vb9) v(sample) v(ramp_rst) v(vramp_rest)
+save v(xcore.vramp) v(xcore.vb9) v(sample) v(ramp_rst)
 
 let vsup = @vdd[dc]
 let half = vsup/2
@@ -71,11 +68,12 @@ let sample_times = vector(frames + 1)
 let sample_levels = vector(frames + 1)
 let phase_a_levels = vector(frames + 1)
 
-* clamp level and the clamp's own current at 0.81 V, read from its device
+* at the operating point ramp_rst is low and no track is open, so the ramp rests at its clamp.
+* The clamp's own current at 0.81 V is read from its device.
 let rest_v = -1
 let clamp_ua = 1e9
 op
-let rest_v = v(vramp_rest)
+let rest_v = v(xcore.vramp)
 let clamp_ua = -1e6*@n.xclamp.xm16.nsg13_lv_pmos[ise]
 if rest_v le 0 or abs(clamp_ua) gt 1e8
   echo "ramp_failed clamp operating point"
