@@ -18,6 +18,12 @@ cin vinp 0 2p
 vramp_en ramp_en 0 {vdd}
 vcmpclk cmpclk 0 0
 
+* the clamp on a ramp block of its own, mirror on, ramp_clk low and its node held at 0.81 V
+xclamp vdd_clamp 0 ibias_clamp vdd_clamp 0 vramp_clamp nbias_clamp ramp
+vdd_clamp vdd_clamp 0 {vdd}
+ibias_clamp vdd_clamp ibias_clamp 5u
+vclamp vramp_clamp 0 0.81
+
 * frames as sar_ctrl drives them, c0 falling at n us, 100 ps edges
 * the run starts in a conversion with the top plate on vcm, so the operating point has no floating node
 vtrack track 0 pulse(0 {vdd} 1u 0.1n 0.1n 249.9n 1u)
@@ -61,6 +67,19 @@ let reset_wave = vector(14)
 let sample_times = vector(frames + 1)
 let sample_levels = vector(frames + 1)
 let phase_a_levels = vector(frames + 1)
+
+* at the operating point ramp_rst is low and no track is open, so the ramp rests at its clamp.
+* The clamp's own current at 0.81 V is read from its device.
+let rest_v = -1
+let clamp_ua = 1e9
+op
+let rest_v = v(xcore.vramp)
+let clamp_ua = -1e6*@n.xclamp.xm16.nsg13_lv_pmos[ise]
+if rest_v le 0 or abs(clamp_ua) gt 1e8
+  echo "ramp_failed clamp operating point"
+  quit 1
+end
+echo "ramp_clamp rest_v $&rest_v clamp_ua $&clamp_ua"
 
 * ramp_rst as sar_ctrl makes it from a ramp_clk that rises at -0.68 us (phase a) or -0.18 us (phase b):
 * set at c4 falling of frame 1, cleared 3 us after the rise, set again at c4 falling of frame 24 after
