@@ -26,9 +26,13 @@ vcramp pcramp 0 0
 rlevel vlevel vramp 100
 vlevel vlevel 0 0.4
 
-* frames as sar_ctrl drives them, c0 falling at 0.2 us and every 1 us after
+* Frames as sar_ctrl drives them, c0 falling at 0.2 us and every 1 us after, except that the
+* plate switches close 5 ns after the drivers let go. Every restored code here moves the top
+* plate by up to half of VREF at the track, which a self-test, whose restored code follows the
+* sample, never does, and drivers still turning off as the plate jumps would keep a charge that
+* follows their level.
 vtrack track 0 pulse(0 {vdd} 0.2u 0.1n 0.1n 249.9n 1u)
-vsample sample 0 pulse({vdd} 0 0.41875u 0.1n 0.1n 781.15n 1u)
+vsample sample 0 pulse({vdd} 0 0.41875u 0.1n 0.1n 786.15n 1u)
 vdrive drive 0 pulse({vdd} 0 0.2u 0.1n 0.1n 281.15n 1u)
 
 * Restored state of each frame, set at c0 rising. Frames 0 and 1 lead in from the operating

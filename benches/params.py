@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Parameters of the real-number model from small block runs at one corner, and the file that carries them."""
 
+import itertools
 import math
 import os
 import re
@@ -341,7 +342,6 @@ def ramp(corner):
 
 CHARGE_FRAMES = ("base",) + tuple("b%d" % bit for bit in range(10)) + ("term", "zero", "again")
 CHARGE_UNITS = dict([("b%d" % bit, 1 << bit) for bit in range(10)] + [("term", 1), ("offset", 8)])
-CARRY_LIMIT = 0.5e-15
 
 
 def frame_charges(text):
@@ -380,31 +380,28 @@ def model_loads(array_result):
     return {group: array_result["fixed"][group] + share * array_result["weight"][group] for group in CHARGE_UNITS}
 
 
-def carried_fixed(array_result, loads):
-    """Fixed loads for the model: a net whose transistor load differs from the model's own figure
-    by more than CARRY_LIMIT takes the transistor's, less its part of the top plate."""
-    share = top_share(array_result["weight"], array_result["top_fixed"])
-    own = model_loads(array_result)
-    fixed = dict(array_result["fixed"])
-    carried = []
-    for group in CHARGE_UNITS:
-        if abs(loads[group] - own[group]) > CARRY_LIMIT:
-            fixed[group] = _positive("fixed " + group, loads[group] - share * array_result["weight"][group])
-            carried.append(group)
-    return fixed, carried
+def pattern(loads, units=None):
+    """The ratio r to the unit count that keeps the largest |load - r * units| least, that departure,
+    and each net's departure.
 
+    The departure is convex and piecewise linear in r, so its least lies where two nets' departures
+    meet with opposite signs, or where one is zero.
+    """
+    units = CHARGE_UNITS if units is None else units
+    if sorted(loads) != sorted(units):
+        raise ParamError("loads of %s, expected %s" % (sorted(loads), sorted(units)))
+    nets = sorted(loads)
+    candidates = [loads[net] / units[net] for net in nets]
+    for one, other in itertools.combinations(nets, 2):
+        candidates.append((loads[one] + loads[other]) / (units[one] + units[other]))
+        if units[one] != units[other]:
+            candidates.append((loads[one] - loads[other]) / (units[one] - units[other]))
 
-def charge(corner, array_result):
-    """Transistor loads of every net from param_charge; the array's fixed loads carry them."""
-    charges, vref = frame_charges(simulate(corner, "charge", "param_charge.sp", "param_charge"))
-    loads = net_loads(charges, vref)
-    fixed, carried = carried_fixed(array_result, loads)
-    own = model_loads(array_result)
-    array_result["fixed"] = fixed
-    return {"loads": loads,
-            "figures": {"charge_carried_nets": len(carried),
-                        "charge_largest_carry_ff": 1e15 * max(abs(loads[g] - own[g]) for g in CHARGE_UNITS),
-                        "charge_repeat_ff": 1e15 * (charges["again"] - charges["base"]) / vref}}
+    def worst(ratio):
+        return max(abs(loads[net] - ratio * units[net]) for net in nets)
+
+    ratio = min(candidates, key=worst)
+    return ratio, worst(ratio), {net: loads[net] - ratio * units[net] for net in nets}
 
 
 # track loss
@@ -678,47 +675,34 @@ def read_params(path, required=KEYS):
 # driver
 
 RUNS = {"array": array, "comparator": comparator, "noise": noise, "ramp": ramp, "vcm": vcm}
-ORDER = ("array", "charge", "comparator", "noise", "ramp", "track", "vcm")
+ORDER = ("array", "comparator", "noise", "ramp", "track", "vcm")
 
 
 def run_groups(corner, names):
-    """Runs the named groups at one corner.
-
-    The array comes first when the charge or the track loss needs it. The charge then sets the
-    fixed loads that the track loss subtracts, so the track waits for it, and the other groups
-    run beside them.
-    """
+    """Runs the named groups at one corner: the array first when the track loss needs it, then the rest side by side."""
     write_core(corner)
     results = {}
     wanted = [name for name in ORDER if name in names]
-    if ("track" in wanted or "charge" in wanted) and "array" not in wanted:
+    if "track" in wanted and "array" not in wanted:
         wanted.insert(0, "array")
     if "array" in wanted:
         results["array"] = array(corner)
 
     def job(name):
         def go():
-            if name == "charge":
-                results[name] = charge(corner, results["array"])
+            if name == "track":
+                results[name] = track(corner, results["array"])
             else:
                 results[name] = RUNS[name](corner)
         return go
 
-    def loads_then_loss():
-        if "charge" in wanted:
-            job("charge")()
-        if "track" in wanted:
-            results["track"] = track(corner, results["array"])
-
-    jobs = [job(name) for name in wanted if name not in ("array", "charge", "track")]
-    _side_by_side(jobs + [loads_then_loss])
+    _side_by_side([job(name) for name in wanted if name != "array"])
     values = {"vref": corner.vref, "vdd": corner.vdd, "corner": corner.name, "seed": corner.seed}
     shown = {}
     for name in ORDER:
         if name in results and name in names:
             result = dict(results[name])
             shown.update(result.pop("figures"))
-            result.pop("loads", None)
             values.update(result)
     return values, shown
 

@@ -18,7 +18,7 @@ import params
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from selftest import estimator  # noqa: E402
 
-GROUPS = ("array", "charge", "comparator", "ramp", "track", "vcm")
+GROUPS = ("array", "comparator", "ramp", "track", "vcm")
 SAMPLES_PER_CODE = 32
 CONVERSION = 1.0e-6
 NOISE_SEED = 5

@@ -5,12 +5,13 @@ At a track every bottom-plate net swings from its restored level to vs, and any 
 capacitance other than the MIM to the top plate passes its charge to the ramp. That charge
 follows the restored code unless every net's share is in proportion to its weight. The
 transistor run (benches/param_charge.sp) restores one group at a time with vs floating in the
-hold and the ramp on its own 20 pF. The model's own figure, from the array's ac probes, is
-printed beside it; the selftest bench's model carries the transistor figure of every net where
-the two differ by more than 0.5 fF.
+hold and the ramp on its own 20 pF. Each restored code moves the top plate by up to half of
+VREF at the track, which a self-test, whose restored code follows the sample, does not, and the
+comparator's input capacitance changes with the top plate's level, so each frame holds a part
+that the ac probes of the model's parameter runs do not see. The model's own figure is printed
+beside the transistor's.
 """
 
-import itertools
 import os
 import sys
 
@@ -24,25 +25,10 @@ class ChargeError(ValueError):
 
 
 def pattern(loads, units=UNITS):
-    """The ratio r to the unit count that keeps the largest |load - r * units| least, and that departure.
-
-    The departure is convex and piecewise linear in r, so its least lies where two nets' departures
-    meet with opposite signs, or where one is zero.
-    """
-    if sorted(loads) != sorted(units):
-        raise ChargeError("loads of %s, expected %s" % (sorted(loads), sorted(units)))
-    nets = sorted(loads)
-    candidates = [loads[net] / units[net] for net in nets]
-    for one, other in itertools.combinations(nets, 2):
-        candidates.append((loads[one] + loads[other]) / (units[one] + units[other]))
-        if units[one] != units[other]:
-            candidates.append((loads[one] - loads[other]) / (units[one] - units[other]))
-
-    def worst(ratio):
-        return max(abs(loads[net] - ratio * units[net]) for net in nets)
-
-    ratio = min(candidates, key=worst)
-    return ratio, worst(ratio), {net: loads[net] - ratio * units[net] for net in nets}
+    try:
+        return params.pattern(loads, units)
+    except params.ParamError as error:
+        raise ChargeError(str(error)) from None
 
 
 def main():

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any design work, a second reading of the plan added cases C1 to C4, and a reading of the revised plan against the built circuit added findings D1 to D5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Rows marked "not yet covered" have no test in the project yet and stand in signoff/pending.
+The plan was reviewed by reading and hand calculation before any design work, a second reading of the plan added cases C1 to C4, a reading of the revised plan against the built circuit added findings D1 to D5, and a reading of the plan revised for the built self-test added findings E1 to E8. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Rows marked "not yet covered" have no test in the project yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,43 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - moderate
      - The layout slip moves a unit of a group of 64 units or fewer. The model fault is a schematic slip.
      - Layout fault unit_on_neighbour_bus in signoff/cdac.toml, a unit of bit 4 on the bit-5 line, caught by lvs (16 against 15 units, 32 against 33). The circuit fault drivers_crossed (the drivers of bits 5 and 6 on each other's nets in the dacdrv schematic) reaches the model through the parameter runs, which read the charge that each level bit moves through its own driver, and moves linearity.dnl_lsb to 32 LSB at tt: it is caught by dnl. In a run of the convert bench on the same slip (tt, 2026-12-23), model_diff_lsb was 32 LSB before the model took its weights through the drivers.
+   * - E1
+     - Coupling from a bottom-plate net to a node that floats in the hold is not free: coupling to the ramp node counts in full and coupling to vs in series with vs's own capacitance, and the shift net is at ground at every track.
+     - serious
+     - No shield tied to vs. The shift units' line runs beside bit 9's alone and its bus lies beside bit 9's, the small groups' buses are short and run between large ones, and the bus loads of the core are split into their parts to vss and to other bottom-plate buses.
+     - The track_charge bench restores single-bit codes with vs floating in the hold and the ramp on its own 20 pF, and prints pattern_ff (project row track_pattern) with the model's figure beside it. The extraction of the drawn array gives 1.2 fF from the offset units' net to the shift net, against 29 fF before the shift units moved.
+   * - E2
+     - A shield tied to vs couples vs into the top plate in normal conversion and adds the same weight to every bit.
+     - serious
+     - No shield tied to vs; the only shield is the vss frame under the dummy ring.
+     - Rows array_dnl (weights bench on the extracted array) and dnl and inl (linearity on the extracted array's weights through the drivers).
+   * - E3
+     - The offset units on VREF lift the first track after a release, and the floor of 10 lifts the second track whenever the first live sample lies below 18 LSB.
+     - serious
+     - After a sample taken in the ramp's reset, sar_ctrl restores the binary and offset units to ground. The second-track lift is the same in both runs, the model carries it through the RTL's own restore, and the estimator fits it as one known shape.
+     - Logic bench (row logic_bench): releases between tracks, during a track, and 40 and 2 ns before and 2 ns after a sampling instant, each with shift_en low and high, on the RTL and the gate netlist. Estimator tests with the lift present and absent (tests/test_estimator.py).
+   * - E4
+     - The trim's load was not budgeted: a large ratio r needs about 2 pF of trim, which costs the ramp its reach at ss_cold and bits 5 and 4 their settling.
+     - serious
+     - The small groups' buses are cut first. Every net is then trimmed to 1.34 fF a unit at tt, the top plate's share included, with 0.36 pF of cap_cmim on bits 9 to 5, 3 and 2.
+     - Rows ramp_top (ramp bench at ss_cold with the trim in the core) and dac_settling (settling bench at ss_cold with the drivers, the array, the bus loads and the trim).
+   * - E5
+     - A clamp at 1.0 V bends the top codes at ff_hot.
+     - serious
+     - The ramp's peak is clamped by a PMOS follower from a diode-biased gate at 1.125 V at ff_hot.
+     - Ramp bench: rows ramp_peak (1.10 to 1.15 V at ff_hot) and ramp_clamp_current (at most 0.00125 uA at 0.81 V, every corner).
+   * - E6
+     - A harmonic near step/shift cancels in the shift equations, so more than four harmonics can make the fit singular.
+     - moderate
+     - The estimator fits exactly four harmonics, each with an amplitude linear in the level.
+     - tests/test_estimator.py: the ramp's step of each corner (55, 60.6 and 67 LSB), a converter with an INL at the step's period, and six harmonics on a ramp rising six shifts a conversion, which must go singular.
+   * - E7
+     - Gate to bulk of a conducting boosted switch reaches 2.5 V, and a clamp referred to a threshold sits higher at 0 C, where the ramp rests at its clamp with ramp_clk held low.
+     - moderate
+     - The stress rule holds the oxide (gate to source and drain, and gate to bulk only where no channel is formed) and drain to source, and the stress bench also runs at 0 C with ramp_clk held low.
+     - Stress bench at ff_hot at 105 C and 0 C (row stress). Not yet met: see stress in signoff/pending.
+   * - E8
+     - The flag of a sample taken in reset must come from ramp_rst, which ends asynchronously.
+     - moderate
+     - sar_ctrl takes the flag at the sampling instant from the synchronised ramp_clk that sets the reset, and the crossing's comment lists it as its second use.
+     - Logic bench with releases 40 and 2 ns before and 2 ns after a sampling instant: a sample taken while ramp_rst is high must carry the flag, and one taken more than 2.5 clock periods after a release must not.

@@ -77,12 +77,12 @@ cwbo_sub vbo vss 0.2f
 cwbo_b6 vbo vb6 0.7f
 cwbo_b7 vbo vb7 0.7f
 
-* Trim to vss, MIM top plate on the net and bottom plate on vss: every net to 1.6 fF a unit
-* of its weight, counted with the top plate's share, as the track_charge bench measures it
-* at tt. Bits 4 and 1, bit 0, the termination and the offset units need none.
-xtrim9 vb9 vss cap_cmim w=10.96e-6 l=10.96e-6
+* Trim to vss, MIM top plate on the net and bottom plate on vss: every net to 1.34 fF a unit
+* of its weight, counted with the top plate's share, as the ac probes of the parameter runs
+* give it at tt. Bits 4 and 1, bit 0, the termination and the offset units need none.
+xtrim9 vb9 vss cap_cmim w=9.98e-6 l=9.98e-6
 xtrim8 vb8 vss cap_cmim w=8.97e-6 l=8.97e-6
-xtrim7 vb7 vss cap_cmim w=5.30e-6 l=5.30e-6
+xtrim7 vb7 vss cap_cmim w=5.36e-6 l=5.36e-6
 xtrim6 vb6 vss cap_cmim w=4.34e-6 l=4.34e-6
 xtrim5 vb5 vss cap_cmim w=1.43e-6 l=1.43e-6
 xtrim3 vb3 vss cap_cmim w=1.29e-6 l=1.29e-6

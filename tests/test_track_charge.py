@@ -88,17 +88,3 @@ def test_missing_vref_fails():
     text = "\n".join(line for line in frames_text(proportional()).splitlines() if "charge_vref" not in line)
     with pytest.raises(params.ParamError):
         params.frame_charges(text)
-
-
-def test_model_carries_transistor_loads_beyond_half_a_femtofarad():
-    weight = {group: 6.9 * FF * units for group, units in zip(params.GROUPS, (512, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1, 8, 10))}
-    array_result = {"weight": weight, "top_fixed": 400 * FF,
-                    "fixed": {group: 1.0 * FF * weight[group] / (6.9 * FF) for group in params.GROUPS}}
-    own = params.model_loads(array_result)
-    loads = dict(own)
-    loads["b4"] += 0.3 * FF
-    loads["b7"] += 2.0 * FF
-    fixed, carried = params.carried_fixed(array_result, loads)
-    assert carried == ["b7"]
-    assert fixed["b4"] == array_result["fixed"]["b4"]
-    assert fixed["b7"] == pytest.approx(array_result["fixed"]["b7"] + 2.0 * FF)

@@ -224,13 +224,13 @@ C {lab_pin.sym} 320 2430 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 320 2400 0 0 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MNtop l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l161 lab=vtop}
-C {lab_pin.sym} 1180 2400 0 0 {name=l162 lab=plate}
+C {lab_pin.sym} 1180 2400 0 0 {name=l162 lab=sample}
 C {lab_pin.sym} 1220 2430 0 0 {name=l163 lab=vcm}
 C {lab_pin.sym} 1220 2400 0 0 {name=l164 lab=vss}
 T {top plate to vcm, nmos alone: a pmos's gate at vdd saw 1.68 V to the top plate at the ramp's peak, and at vcm 0.4 V it barely conducts} 1240 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNref l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 0 {name=l169 lab=vrp}
-C {lab_pin.sym} -20 2800 0 0 {name=l170 lab=plate}
+C {lab_pin.sym} -20 2800 0 0 {name=l170 lab=sample}
 C {lab_pin.sym} 20 2830 0 0 {name=l171 lab=vcm}
 C {lab_pin.sym} 20 2800 0 0 {name=l172 lab=vss}
 T {0.3 of the top switch, as 2 pF is of 6.9 pF: equal injection step} 40 2840 0 0 0.2 0.2 {}
@@ -283,62 +283,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 3600 0 0 {name=Cvref[39:0] model=cap_cmim w=40e-6 l
 C {lab_pin.sym} 0 3570 0 0 {name=l205 lab=vref}
 C {lab_pin.sym} 0 3630 0 0 {name=l206 lab=vss}
 T {96 pF: msb step dips vref 13 mV, tau 1 ns} 40 3640 0 0 0.2 0.2 {}
-T {plate switches close only once the drivers have let go: a net still held as the top plate jumps keeps a charge that follows its level} -20 3880 0 0 0.2 0.2 {}
-T {slow fall of dx: released rises a few ns after drive falls} 280 3910 0 0 0.2 0.2 {}
-T {opening follows sample at once: the sampling instant} 1480 3910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4000 0 0 {name=MPdx l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3970 0 0 {name=l900 lab=vdd}
-C {lab_pin.sym} -20 4000 0 0 {name=l901 lab=driveb}
-C {lab_pin.sym} 20 4030 0 0 {name=l902 lab=dx}
-C {lab_pin.sym} 20 4000 0 0 {name=l903 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4000 0 0 {name=MNdx l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3970 0 0 {name=l904 lab=dx}
-C {lab_pin.sym} 280 4000 0 0 {name=l905 lab=driveb}
-C {lab_pin.sym} 320 4030 0 0 {name=l906 lab=vss}
-C {lab_pin.sym} 320 4000 0 0 {name=l907 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 4000 0 0 {name=Cdx model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 3970 0 0 {name=l908 lab=dx}
-C {lab_pin.sym} 600 4030 0 0 {name=l909 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=MPdo l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 3970 0 0 {name=l910 lab=vdd}
-C {lab_pin.sym} 880 4000 0 0 {name=l911 lab=dx}
-C {lab_pin.sym} 920 4030 0 0 {name=l912 lab=released}
-C {lab_pin.sym} 920 4000 0 0 {name=l913 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4000 0 0 {name=MNdo l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3970 0 0 {name=l914 lab=released}
-C {lab_pin.sym} 1180 4000 0 0 {name=l915 lab=dx}
-C {lab_pin.sym} 1220 4030 0 0 {name=l916 lab=vss}
-C {lab_pin.sym} 1220 4000 0 0 {name=l917 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4000 0 0 {name=MPpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 3970 0 0 {name=l918 lab=vdd}
-C {lab_pin.sym} 1480 4000 0 0 {name=l919 lab=sample}
-C {lab_pin.sym} 1520 4030 0 0 {name=l920 lab=plateb}
-C {lab_pin.sym} 1520 4000 0 0 {name=l921 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4000 0 0 {name=MPpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 3970 0 0 {name=l922 lab=vdd}
-C {lab_pin.sym} 1780 4000 0 0 {name=l923 lab=released}
-C {lab_pin.sym} 1820 4030 0 0 {name=l924 lab=plateb}
-C {lab_pin.sym} 1820 4000 0 0 {name=l925 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4000 0 0 {name=MNpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 3970 0 0 {name=l926 lab=plateb}
-C {lab_pin.sym} 2080 4000 0 0 {name=l927 lab=sample}
-C {lab_pin.sym} 2120 4030 0 0 {name=l928 lab=npl}
-C {lab_pin.sym} 2120 4000 0 0 {name=l929 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 4000 0 0 {name=MNpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 3970 0 0 {name=l930 lab=npl}
-C {lab_pin.sym} 2380 4000 0 0 {name=l931 lab=released}
-C {lab_pin.sym} 2420 4030 0 0 {name=l932 lab=vss}
-C {lab_pin.sym} 2420 4000 0 0 {name=l933 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 4000 0 0 {name=MPpl l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 3970 0 0 {name=l934 lab=vdd}
-C {lab_pin.sym} 2680 4000 0 0 {name=l935 lab=plateb}
-C {lab_pin.sym} 2720 4030 0 0 {name=l936 lab=plate}
-C {lab_pin.sym} 2720 4000 0 0 {name=l937 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 4000 0 0 {name=MNpl l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 3970 0 0 {name=l938 lab=plate}
-C {lab_pin.sym} 2980 4000 0 0 {name=l939 lab=plateb}
-C {lab_pin.sym} 3020 4030 0 0 {name=l940 lab=vss}
-C {lab_pin.sym} 3020 4000 0 0 {name=l941 lab=vss}
 T {2.27 pF of net} 640 1640 0 0 0.2 0.2 {}
 T {2.27 pF of net} 940 1670 0 0 0.2 0.2 {}
 T {1.27 pF of net} 40 1640 0 0 0.2 0.2 {}

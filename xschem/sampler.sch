@@ -176,7 +176,7 @@ C {lab_pin.sym} 920 1600 0 0 {name=l110 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=Mpe1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 1180 1600 0 0 {name=l112 lab=enb[0]}
-C {lab_pin.sym} 1220 1630 0 0 {name=l113 lab=ne0}
+C {lab_pin.sym} 1220 1630 0 0 {name=l113 lab=en[0]}
 C {lab_pin.sym} 1220 1600 0 0 {name=l114 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=Mne1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 0 {name=l115 lab=en[0]}
@@ -309,38 +309,3 @@ C {sg13g2_pr/cap_cmim.sym} 1500 4000 0 0 {name=Cenbd[2:0] model=cap_cmim w=4e-6 
 C {lab_pin.sym} 1500 3970 0 0 {name=l353 lab=enbd[2:0]}
 C {lab_pin.sym} 1500 4030 0 0 {name=l354 lab=vss}
 T {25 fF on each delay node: the long inverters' input edges overshot these nodes by 0.45 V, past 1.65 V on the next gate} 1240 4040 0 0 0.2 0.2 {}
-T {input switches close only after the drivers have let go of the nets} -20 4300 0 0 0.2 0.2 {}
-T {slow rise of dl0 holds en[0] low for a few ns after track rises} 580 4300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=Mpe2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4370 0 0 {name=l900 lab=ne0}
-C {lab_pin.sym} -20 4400 0 0 {name=l901 lab=enbd0}
-C {lab_pin.sym} 20 4430 0 0 {name=l902 lab=en[0]}
-C {lab_pin.sym} 20 4400 0 0 {name=l903 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4400 0 0 {name=Mne2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 4370 0 0 {name=l904 lab=en[0]}
-C {lab_pin.sym} 280 4400 0 0 {name=l905 lab=enbd0}
-C {lab_pin.sym} 320 4430 0 0 {name=l906 lab=vss}
-C {lab_pin.sym} 320 4400 0 0 {name=l907 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 4400 0 0 {name=Mpd1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 4370 0 0 {name=l908 lab=vdd}
-C {lab_pin.sym} 580 4400 0 0 {name=l909 lab=enb[0]}
-C {lab_pin.sym} 620 4430 0 0 {name=l910 lab=dl0}
-C {lab_pin.sym} 620 4400 0 0 {name=l911 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4400 0 0 {name=Mnd1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 4370 0 0 {name=l912 lab=dl0}
-C {lab_pin.sym} 880 4400 0 0 {name=l913 lab=enb[0]}
-C {lab_pin.sym} 920 4430 0 0 {name=l914 lab=vss}
-C {lab_pin.sym} 920 4400 0 0 {name=l915 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 4400 0 0 {name=Cdl0 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 4370 0 0 {name=l916 lab=dl0}
-C {lab_pin.sym} 1200 4430 0 0 {name=l917 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4400 0 0 {name=Mpd2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 4370 0 0 {name=l918 lab=vdd}
-C {lab_pin.sym} 1480 4400 0 0 {name=l919 lab=dl0}
-C {lab_pin.sym} 1520 4430 0 0 {name=l920 lab=enbd0}
-C {lab_pin.sym} 1520 4400 0 0 {name=l921 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4400 0 0 {name=Mnd2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 4370 0 0 {name=l922 lab=enbd0}
-C {lab_pin.sym} 1780 4400 0 0 {name=l923 lab=dl0}
-C {lab_pin.sym} 1820 4430 0 0 {name=l924 lab=vss}
-C {lab_pin.sym} 1820 4400 0 0 {name=l925 lab=vss}
