@@ -78,10 +78,9 @@ signoff:
 pytest:
 	python3 -m pytest -q tests
 
-# outside CI, after make test: the datasheet's plots from that run's linearity and ramp
-# benches and a run of the self-test's model cases
-plots: all
-	signoff sim signoff/chramp.toml selftest_cases --corner tt
+# outside CI, after make test: the datasheet's plots from that run's linearity, ramp and
+# selftest benches
+plots:
 	python3 benches/plots.py doc
 
 # outside CI: the self-test's model cases (shift of 10.05 LSB, 3 sigma of offset each way,

@@ -60,14 +60,14 @@ def ramp_plot(out):
 
 
 def selftest_plot(out):
-    data = table(os.path.join(run_dir("selftest_cases", "tt"), "balanced_nets", "selftest_inl.txt"), 4)
+    data = table(os.path.join(run_dir("selftest", "tt"), "nominal", "selftest_inl.txt"), 4)
     figure, axes = pyplot.subplots(figsize=(6.4, 3.6))
     axes.plot(data[:, 0], data[:, 1], linewidth=1.2, label="model INL")
     axes.plot(data[:, 0], data[:, 2], linewidth=0.6, label="estimated, ramp fit")
     axes.plot(data[:, 0], data[:, 3], linewidth=0.4, alpha=0.6, label="estimated, per-code method")
     axes.set_xlabel("code")
     axes.set_ylabel("INL (LSB)")
-    axes.set_title("self-test at tt, balanced-nets case (model, selftest_cases bench)", fontsize=9)
+    axes.set_title("self-test at tt on the built array (model, selftest bench)", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)

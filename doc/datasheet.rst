@@ -9,14 +9,14 @@ The designed transfer is
 
 so one LSB is VREF/1032 (0.775 mV at VREF = 0.8 V). Code 1 starts at 6.98 mV and code 1023 at 0.7992 V with shift_en low.
 
-The circuit has no feedback amplifier and no self-biased block. The bias comes from the bench's current into a diode, and the VCM level from a resistive divider, so no stability or start-up figure applies.
+The circuit has no feedback amplifier and no self-biased block. The bias comes from the bench's current into a diode, the VCM level from a resistive divider, and the ramp's peak clamp is a PMOS follower whose gate is biased from that current through a long diode, so no stability or start-up figure applies.
 
 Design
 ------
 
 The array holds 1023 binary units (bits 9 to 0), one termination unit, 8 offset units and 10 shift units of 2 x 2 um cap_cmim, with a ring of dummies. While tracking, the binary, termination and offset units have their bottom plates on the sampler's inner node and the top plate sits on VCM. The sampling instant is the opening of the top-plate switch. In conversion the termination unit goes to ground, the offset units to VREF, the shift units to VREF when shift_en was high at the start of the track, and the SAR sets the binary units.
 
-After the last decision the array is restored with the top plate still open: the shift units return to ground and the binary units take max(min(D + 10 shift_en, 1023), 10). Both self-test runs then start every track from the same state, and each sample draws only the charge of the input's step from the ramp.
+After the last decision the array is restored with the top plate still open: the shift units return to ground and the binary units take max(min(D + 10 shift_en, 1023), 10), with the offset units on VREF. After a conversion whose sample was taken while the ramp was held in reset, the binary and offset units go to ground instead, so the first track after a release starts from the ramp's rest level. Both self-test runs then start every track from the same state, and each sample draws only the charge of the input's step from the ramp. Every bottom-plate net's capacitance to fixed nodes gives the ramp a charge that follows its restored level, so the nets are trimmed with cap_cmim to vss to one ratio to their weights: 1.34 fF a unit at tt, the top plate's share included. The small groups' buses are short and run between the large groups' buses, whose coupling costs nothing because both are driven in the hold and join at the track, and the shift net's line and bus lie beside bit 9's alone.
 
 The comparator's second input is a reference plate of about 2.2 pF sampled from VCM by a switch opened on the same edge as the top-plate switch, so an error of VCM at the sampling instant reaches both inputs.
 
@@ -107,7 +107,7 @@ A conversion takes 16 cycles (c0 to c15) of 62.5 ns, and the frame runs freely a
    * - c6 to c15 falling
      - a bit is set and the DAC settles for 31 ns
 
-Tracking lasts 219 ns. The ramp reset starts at the first c4 falling edge while the synchronised ramp_clk is high, so it never overlaps a track, and ends when ramp_clk falls, asynchronously. ramp_clk must stay low for at least three clock cycles between resets.
+Tracking lasts 219 ns. The ramp reset starts at the first c4 falling edge while the synchronised ramp_clk is high, so it never overlaps a track, and ends when ramp_clk falls, asynchronously. ramp_clk must stay low for at least three clock cycles between resets. sar_ctrl takes the flag of a sample taken in reset at the sampling instant from the same synchronised ramp_clk, so a release less than about two clock cycles before a sampling instant still counts as a sample in reset.
 
 Self-test procedure
 -------------------
@@ -123,7 +123,7 @@ Self-test procedure
 
    Each file holds one line `code count` for every code 0 to 1023. The command prints the shift, the largest |INL| and |DNL| from the ramp fit and from the per-code method, the samples per code, the fit's residual and the staircase found, and then INL and DNL of every code. It refuses empty, truncated or mismatched histograms, and histograms that do not fit one ramp shifted by a constant (more than 1 LSB rms left over).
 
-The estimator fits the sampled ramp in time as a fourth-order polynomial plus a staircase of one step per conversion, whose phase it searches and whose step is linear in the ramp's level. The histograms give the time axis: with q ramps at evenly spread phases, the count of samples below a transition divided by q is the time at which the ramp crosses it. The shifted run crosses every transition a constant alpha higher, which fixes the fit, and transitions 1 and 1023 set the endpoint line.
+The estimator fits the sampled ramp in time as a fourth-order polynomial, a staircase of one step per conversion, whose phase it searches and whose step is linear in the ramp's level, four harmonics of the conversion period, each with an amplitude linear in the level, and the floor's lift of the second track after a release as one known shape. The histograms give the time axis: with q ramps at evenly spread phases, the count of samples below a transition divided by q is the time at which the ramp crosses it. The shifted run crosses every transition a constant alpha higher, which fixes the fit, and transitions 1 and 1023 set the endpoint line.
 
 Changes from the tester version of the method
 ---------------------------------------------
@@ -135,7 +135,7 @@ The method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (se
 
    * - change
      - reason
-   * - the ramp is made on the chip by a 1.33 uA PMOS mirror into 20 pF, restarted by a bench clock whose period is not a whole number of conversions
+   * - the ramp is made on the chip by a 1.33 uA PMOS mirror into 20 pF, clamped at about 1.13 V, restarted by a bench clock whose period is not a whole number of conversions
      - no precise stimulus reaches the converter in the system; q release phases give one smooth sample density
    * - the shift is 10 units of the array switched to VREF during conversion
      - it is set by a capacitor ratio and does not depend on the ramp
@@ -145,13 +145,15 @@ The method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (se
      - missing phases form bands of samples that differ between the histograms
    * - the array is restored to the sampled code after each conversion, with a floor of 10 units in both runs
      - the ramp then gives both runs the same charge at every track
-   * - the estimator fits the ramp in time with a per-track staircase, and the paper's per-code average is printed beside it
-     - each track takes a small charge from the ramp, a step at a fixed time after the release
+   * - the estimator fits the ramp in time with a per-track staircase and four harmonics of the conversion period, and the paper's per-code average is printed beside it
+     - each track takes a small charge from the ramp at a fixed phase, and the ramp charges 20 pF in the hold but 20 pF and the array while it tracks
+   * - the bottom-plate nets are trimmed to one ratio to their weights
+     - each net's charge at a track follows its restored level, and only a load in proportion to the weights leaves the sampled ramp smooth
 
 Results
 -------
 
-The figures come from the `signoff run` of `make test` on a clean clone of commit c4b176f on 2026-12-23 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
+The figures come from the `signoff run` of `make test` on a clean clone of commit bb3e4db on 2026-12-23 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -162,11 +164,11 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - source
    * - largest code error at 5, 35, 65 and 95 % of full scale
      - 4 LSB
-     - 4 LSB at ss_cold, 2 at tt and ff_hot, mismatch samples; 1 LSB nominal at every corner
+     - 3 LSB at ff_hot, 2 at tt and ss_cold, mismatch samples; 1 LSB nominal at tt
      - schematic, extracted array
    * - inner inputs against the line through the outer two
      - 2 LSB
-     - 2.0 LSB at ss_cold, 1.0 at tt, 0.67 at ff_hot
+     - 1.0 LSB at ss_cold and ff_hot, 0.83 at tt
      - schematic, extracted array
    * - comparator decision time at 0.4 mV, ss_cold
      - 5 ns
@@ -174,23 +176,23 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - schematic, extracted array as load
    * - endpoint DNL, offset untrimmed
      - 0.6 LSB
-     - 0.096 to 0.216 LSB (tt)
+     - 0.104 to 0.263 LSB (tt)
      - model, extracted array
    * - endpoint INL, offset untrimmed
      - 1.0 LSB
-     - 0.077 to 0.160 LSB (tt)
+     - 0.076 to 0.153 LSB (tt)
      - model, extracted array
    * - shift spread over 10 to 90 % of full scale
      - 0.2 LSB
-     - 0.0009 LSB at ff_hot; mean 10.00 to 10.03 LSB
+     - 0.0007 LSB at ff_hot; mean 10.01 to 10.03 LSB
      - schematic, extracted array
    * - estimated INL against the model's, 32 samples per code
      - 0.5 LSB (stretch 0.3)
-     - not met: 1.81 LSB at ff_hot, 1.58 at ss_cold, and at tt the estimator refuses the histograms
+     - not met: 0.88 LSB at ff_hot, 0.75 at tt, 0.42 at ss_cold
      - model
    * - supply current at 1 MS/s, ramp off, tt
      - 250 uA
-     - 91.1 uA, with 40.4 uA from VREF
+     - 91.7 uA
      - schematic, logic as standard cells
    * - model codes against transistor codes
      - 1 LSB
@@ -206,10 +208,22 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - RTL and gate netlist in Icarus
    * - route violations, worst slack with 5 % derate
      - 0, 0 ns
-     - 0, +0.19 ns (fast corner, hold)
+     - 0, +0.195 ns
      - OpenROAD, routed and extracted
+   * - DAC settling 31 ns after the MSB, bit-5 and bit-4 steps, ss_cold
+     - 0.25 LSB
+     - 0.066 LSB
+     - schematic, extracted array, bus loads and trim
+   * - ramp's rest level on its clamp, ff_hot; clamp current at 0.81 V
+     - 1.10 to 1.15 V; 0.00125 uA
+     - 1.125 V; 5.8e-5 uA at ff_hot
+     - schematic
+   * - largest voltage on an oxide or across a channel, ff and 1.32 V
+     - 1.65 V
+     - not met: 1.664 V at 0 C, 1.658 V at 105 C
+     - schematic, extracted array
 
-The self-test does not yet meet its row. Every bottom-plate net swings from its restored level to the ramp at each self-test track, and its capacitance to fixed nodes is not in proportion to its weight (0.52 fF a unit for bit 9 and 8.5 fF for bit 0), so the charge that the ramp gives or takes follows the previous code's bits. In the model with those nets balanced the estimate is 0.40 LSB from the true INL at tt. The ramp's phase dependence (5.0 LSB at tt against the project's 0.1 LSB) and the largest device voltage at ff_hot (1.660 V against 1.65 V) are not met either. signoff/pending gives each reason.
+The self-test meets its row at ss_cold only. The bottom-plate nets are trimmed to one ratio to their weights at tt, but the cap_cmim trim follows the capacitor corner while the wiring and junctions do not, so the nets depart from one ratio by about 3 fF at ss_cold and ff_hot in the model, and at tt the estimate carries a smooth error of about 0.6 LSB over codes 250 to 550. The item stands in signoff/pending with its three attempts.
 
 Plots
 -----
@@ -222,4 +236,4 @@ Plots
 
 .. image:: cdac_layout.png
 
-The plots are made by `make plots` (benches/plots.py) from the logs of the CI run named above: the model's DNL and INL at tt (mismatch sample 1), the sampled ramp at each corner from the ramp bench, and the estimated INL against the model's own in the balanced-nets case of `make selftest-cases` (sim, tt, 2026-12-23). The last is a model case, not the built array. The layout picture is the array's GDS from `make layout`, drawn by layout/plot.py.
+The plots are made by `make plots` (benches/plots.py) from the logs of the CI run named above: the model's DNL and INL at tt (mismatch sample 1), the sampled ramp at each corner from the ramp bench, and the estimated INL against the model's own at tt from the selftest bench, on the built array. The layout picture is the array's GDS from `make layout`, drawn by layout/plot.py.

@@ -77,14 +77,35 @@ Comparator decision memory through its output latch
 Comparator memory at ss_cold
    With the larger latch, its 0.5 um reset devices no longer cleared the latch in the 31 ns of clk low at ss_cold. After a decision at +13 mV the next one read 0 at +0.8 mV, so a conversion at 95 % of full scale came out 4 LSB high and the decisions of one run overlapped by 0.7 mV (convert.offset_width_uv of -702). The reset devices are now 2 um, and the same run gives 1 LSB with the decisions 0.2 mV apart (schematic blocks, extracted array, ss_cold, 2026-12-22). Two of five mismatch samples at ss_cold still overlapped by 0.3 and 0.8 mV, and one gave dc_linearity 3.3 LSB: the preamp, with 7 um cap_cmim on its outputs behind 22 kOhm, had not recovered from the +13 mV decision before the next clock edge. With 3 um caps the overlaps are gone in the samples run (0.08 to 0.17 mV apart) and dc_linearity is at most 2.0 LSB there. The noise bandwidth is wider, and the comparator's noise from .noise is not yet estimated.
 
-Second conversion at 95 % of full scale high at ss_cold (open)
-   With the final comparator, three of the five fixed-seed samples at ss_cold convert the 95 % input 2 to 4 LSB above the designed code in the second of its two conversions, so conversion and dc_linearity are met there with no margin (4 LSB against 4, 2.0 LSB against 2). In one of them the decisions of the run still overlap by 0.3 mV, which points at what is left of the comparator's memory after a large decision. It is not mended yet.
+Second conversion at 95 % of full scale high at ss_cold
+   With the final comparator, three of the five fixed-seed samples at ss_cold converted the 95 % input 2 to 4 LSB above the designed code in the second of its two conversions, so conversion and dc_linearity were met there with no margin (4 LSB against 4, 2.0 LSB against 2). The cause was the drivers of bits 5 and 4 slewing through the 31 ns of a step (below). With the drivers sized to their nets the CI run of commit bb3e4db gives 2 LSB and 1.0 LSB at ss_cold, and the comparator's memory case (0.4 mV right after 13 mV the other way) decides in 2.91 ns.
 
 Ramp top under 0.83 V at ss_cold
    In the CI run of 2026-12-23 the shortest ramp at ss_cold reached 0.826 V before its reset, against the project row's 0.83 V, because every self-test track now takes up to 90 fC from it (track_charge bench at ss_cold). The ramp mirror's output device is now 17/64 of the reference's units, 1.33 uA in place of 1.25 uA, and `signoff sim signoff/chramp.toml ramp --corner ss_cold` (2026-12-23) gives 0.865 V. The ramp is 6 % faster at every corner.
 
-Model's self-test histograms refused (open)
-   The selftest bench at tt (model with the parameter runs of the extracted array and the schematic blocks, 2026-12-23) gave histograms with empty codes and codes holding up to ten times the mean, and the estimator refused them with 2.38 LSB rms left over its fit. The cause is the bottom-plate nets' capacitance to fixed nodes: 267 fF for bit 9 (0.52 fF a unit) but 8.5 fF for bit 0 (8.5 fF a unit), mostly the estimated 7 fF bus of each group and the junctions of its driver and input switch. At every self-test track each net swings from its restored level to vs, so the charge that the ramp gives or takes follows the previous code's bits, and the sampled ramp jumps by up to about 3 LSB with the code. Model cases on the same parameters put the remedy in numbers: with every binary net in proportion to its weight at bit 9's ratio the estimate lies within 0.40 LSB of the model's INL, with the small groups' buses at 2 fF and 0.87 pF of trim on bits 9 to 4 within 0.70 LSB, and with 7 fF buses and the same trim within 2.0 LSB. The nets must agree with their weights to about 1 fF, which needs the core's layout (short buses for the small groups) and trim capacitance on the large nets, with more ramp current for the larger load. It is not built, and selftest_error stands in signoff/pending.
+Model's self-test histograms refused
+   The selftest bench at tt (model with the parameter runs of the extracted array and the schematic blocks, 2026-12-23) gave histograms with empty codes and codes holding up to ten times the mean, and the estimator refused them with 2.38 LSB rms left over its fit. The cause was the bottom-plate nets' capacitance to fixed nodes: 267 fF for bit 9 (0.52 fF a unit) but 8.5 fF for bit 0, mostly the estimated 7 fF bus of each group and the junctions of its driver and input switch. At every self-test track each net swings from its restored level to vs, so the charge that the ramp gives or takes followed the previous code's bits. The nets are now balanced (below), and the selftest bench gives 0.75 LSB at tt, 0.42 LSB at ss_cold and 0.88 LSB at ff_hot (CI run of commit bb3e4db, 2026-12-23). selftest_error is still not met and stands in signoff/pending with its three attempts.
+
+Shift net coupled to the offset units' line
+   The extraction of the drawn array gave 29 fF between the shift net and the offset units' net, whose lines ran side by side for 128 um in the centre column, and 5.7 fF from the shift net to bit 5. The shift net is at ground at every track, so that coupling counts against the offset units as a fixed load, and the offset units set the step at the second track after a release. The shift units now sit in columns 15 and 17, with their line on the outer side beside bit 9's alone and their bus beside bit 9's. The offset units' coupling to the shift net is 1.2 fF, and bit 9's 57 fF is taken up by its trim.
+
+Bottom-plate nets balanced
+   With the small groups' buses cut to 10 um between two large buses and the estimated loads split into their parts to vss and to other bottom-plate buses, the nets' loads as the ac probes of the parameter runs give them, the top plate's share included, run from 1.27 to 1.48 fF a unit for bits 1 to 9 and 1.91 fF for bit 0. Trim of cap_cmim to vss on bits 9 to 5, 3 and 2 (0.36 pF in all) brings every net to 1.34 fF a unit within 0.65 fF at tt, and within 3.3 fF at ss_cold and 2.8 fF at ff_hot, because the cap_cmim trim follows the capacitor corner and the wiring and junctions do not (track_charge bench, model's figure, CI run of commit bb3e4db, 2026-12-23). The ramp still reaches 0.852 V at ss_cold, so its current was not raised.
+
+Track charge read with the top plate jumping (open)
+   The track_charge bench restores single-bit codes at one ramp level, so every frame moves the top plate by up to half of VREF at the track. Two effects of that test condition came out larger than any imbalance. The drivers were still turning off as the plate switches closed and held part of the top plate's step, which added about 8 fF to every net whatever its size (bit 0 read 17 fF against the ac probes' 8.7 fF). The bench now closes the plate switches 5 ns after the drivers let go, and bit 0 reads 1.8 fF against 1.9 fF. The comparator's input capacitance changes with the top plate's level, which adds 3 to 7 % of each net's weight, least for bit 9, whose frame matches the ramp's level. The first bench also read a frame's state before vcm had recovered from the frame before, 28 fF off, and every state is now held for two frames. In a self-test the restored code follows the sample and the top plate barely moves. A bench of code pairs one unit apart at a level between them read the same state 5 to 10 fC apart after different earlier frames and was not kept. The transistor figure stays over its row (chramp:spec:track_pattern in signoff/pending), and the nets are trimmed to the ac probes' figure, which the model uses.
+
+Plate switches closing after the drivers
+   Closing the top-plate and reference-plate switches about 4 ns after the drivers let go removed the drivers' share of the top plate's step in the circuit itself, but with the nets floating in those nanoseconds they followed the top plate beyond the rails: the shift driver's gate saw 1.69 V to its drain at 105 C and the termination driver's 1.68 V at 0 C. An input-switch delay in the sampler did not help either. Both were taken out, and the bench closes the plates late instead (above).
+
+DAC steps of bits 5 and 4 slewing
+   The settling bench at ss_cold gave 2.37 LSB 31 ns after bit 5 was dropped and bit 4 set. In the drawn array bit 5's net is 2.3 times the capacitance of its units and bit 4's 2.7 times, mostly coupling to the neighbouring buses, and their pull-ups slewed for nearly all of the 31 ns. Every driver now keeps bit 9's width per pF of its whole net, and the worst step is 0.066 LSB with the trim in place (settling bench, ss_cold, CI run of commit bb3e4db, 2026-12-23). conversion and dc_linearity at ss_cold went from 4 of 4 LSB and 2.0 of 2 LSB to 2 and 1.0 LSB in the same run. The drivers' junctions grew by at most 0.42 fF a net.
+
+Self-test attempt 2 on the unbalanced nets
+   With the restore to ground after a sample taken in reset and the estimator's four harmonics and second-track lift, but the nets as first drawn, the selftest bench was refused at tt (the fitted ramp does not rise) and gave 3.72 LSB at ss_cold and 2.87 LSB at ff_hot (sim, 2026-12-23). The restore and the estimator cannot make up for the nets' pattern.
+
+Ramp's peak at VDD - 0.1 V
+   Every boosted gate rides on the ramp, and with the ramp resting near VDD - 0.1 V the stress figure was 1.660 V. A PMOS follower from a long diode now clamps the peak at 1.125 V at ff_hot, 1.140 V at tt and 1.079 V at ss_cold, where the mirror runs out of headroom first, and takes 5.8e-5 uA at 0.81 V at ff_hot (ramp bench, 2026-12-23). The stress figure is now set by two sampler devices, 1.658 V at 105 C and 1.664 V at 0 C, and is still over its row.
 
 Shift group's weight read low by its own driver
    The first parameter runs gave the shift group 66.65 fF, 9.66 units, while the shift bench measured a mean shift of 10.00 LSB. The array's probe read each group's current from the top plate, and the shift net, unlike the others, is held by its driver in the hold, which took 3.4 % of that current. With a shift of 9.66 code widths the model's shifted run restored one code low at a third of its samples (case D2 of the design review). The weight is now read at the top plate's probe against the shift net's own voltage and comes out at 68.95 fF, 10.0 units.

@@ -16,12 +16,12 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - Run-dependent charge on the bottom-plate nets: in the shifted run the ramp charged the excess net capacitance to VREF, and an overlap of input switches and drivers added charge of opposite sign.
      - serious
      - After the last decision the array is restored (shift units to ground, binary units to max(min(D + 10 shift_en, 1023), 10)). The input switches open at c4 falling and the drivers take their levels at c5 rising.
-     - Restore and drive timing in rtl/sar_ctrl.sv. The logic bench (benches/logic.py, row logic_bench, in CI) checks the restored state at every c0 rising edge, for shift_en low and high and for codes 0 to 20 and 1013 to 1023, on the RTL and on the gate netlist, and the planted slip restore_without_floor fails it (42 failures). The model carries each bottom-plate net's capacitance to fixed nodes from the parameter runs into both runs, and the selftest row shows the residue: see array_pattern_charge in signoff/pending. The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) is recorded in doc/design_notes.rst.
+     - Restore and drive timing in rtl/sar_ctrl.sv. The logic bench (benches/logic.py, row logic_bench, in CI) checks the restored state at every c0 rising edge, for shift_en low and high and for codes 0 to 20 and 1013 to 1023, on the RTL and on the gate netlist, and the planted slip restore_without_floor fails it (42 failures). The model carries each bottom-plate net's capacitance to fixed nodes from the parameter runs into both runs, and the selftest row shows the residue: the nets are now trimmed to one ratio (row E1), and selftest_error stands in signoff/pending. The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) is recorded in doc/design_notes.rst.
    * - R2
      - The shift's constancy had no budget beyond the top-plate spread.
      - serious
      - The shift bench prints the mean shift beside the spread.
-     - shift bench: rows shift_spread and shift_mean (project row, 10 +/- 0.5 LSB). The model case with the shift drifting by 0.2 LSB over the range is run by make selftest-cases (selftest_cases bench, balanced-nets case, recorded in the README); it cannot run on the built array because the estimator refuses the nominal histograms (signoff/pending, selftest_error).
+     - shift bench: rows shift_spread and shift_mean (project row, 10 +/- 0.5 LSB). The model case with the shift drifting by 0.2 LSB over the range is run by make selftest-cases on the built array and fails as it must (2.79 LSB, recorded in the README).
    * - R3
      - A passive VCM coupled the restart step into the ramp.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - Ramp rest level against the first transition.
      - moderate
      - 8 offset units (code 1 at 7.0 mV); rest level at most 0.5 mV.
-     - Ramp bench, row ramp_floor. The model at +/- 3 sigma of comparator offset (1 mV taken as sigma, above the 0.69 mV of the offset bench at ff_hot) is run by make selftest-cases on the balanced-nets case; see the README.
+     - Ramp bench, row ramp_floor. The model at +/- 3 sigma of comparator offset (1 mV taken as sigma, above the 0.69 mV of the offset bench at ff_hot) is run by make selftest-cases on the built array; both cases miss 0.5 LSB (1.09 and 0.69 LSB, README), mostly by the nominal case's own error.
    * - R7
      - Over-range stress on the boosted gate and the top plate.
      - moderate
@@ -91,12 +91,12 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - At the ramp's rest level the shifted run's code clamps at 0, so its restore left 10 units on VREF that the other run did not, and its ramps started 0.3 to 0.6 LSB high.
      - serious
      - Both runs restore max(min(D + 10 shift_en, 1023), 10).
-     - rtl/sar_ctrl.sv. The logic bench compares the restored states with shift_en low and high for codes 0 to 20 (row logic_bench, in CI). The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) gives the two runs within 0.2 uV at the first three samples after a restart, against 329 uV before. The floor leaves one step at the first track after a release, which stands in signoff/pending (first_track_step).
+     - rtl/sar_ctrl.sv. The logic bench compares the restored states with shift_en low and high for codes 0 to 20 (row logic_bench, in CI). The ramp pair (make ramp-pair, schematic, tt, 2026-12-22) gives the two runs within 0.2 uV at the first three samples after a restart, against 329 uV before. The floor leaves one step at the first track after a release, which the restore to ground after a sample in reset now removes (row E3).
    * - D2
      - The restore is one code off unless the shift is exactly 10 code widths, so the shifted ramp drifts from the other.
      - serious
      - The model runs both runs with the RTL's own restore, and a case with a shift of 10.05 LSB must hold selftest.
-     - The model runs both runs with the RTL's own restore and the parameter runs' charge exchange. The case with a shift of 10.05 LSB is run by make selftest-cases on the balanced-nets case (recorded in the README). The parameter runs first read the shift group's weight 3.4 % low, because its driver shared the probe's current (design notes).
+     - The model runs both runs with the RTL's own restore and the parameter runs' charge exchange. The case with a shift of 10.05 LSB is run by make selftest-cases on the built array and misses 0.5 LSB (1.16 LSB, README); the decided restore or a trimmed shift weight is not built. The parameter runs first read the shift group's weight 3.4 % low, because its driver shared the probe's current (design notes).
    * - D3
      - CI time with mismatch, extraction and the model.
      - serious

@@ -26,55 +26,58 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 ## Results
 
-"CI" is the `signoff run` of `make test` on a clean clone of commit c4b176f on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
+"CI" is the `signoff run` of `make test` on a clean clone of commit bb3e4db on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
 
 | figure (row) | limit | corner | result | run | source |
 |---|---|---|---|---|---|
 | convert.abs_err_lsb (conversion_tt) | at most 4 LSB | tt | 1 LSB | CI | schematic, extracted array |
-| convert.abs_err_lsb (conversion, conversion_corners) | at most 4 LSB | ss_cold, tt, ff_hot, 5 samples each | 4, 2, 2 LSB | CI | schematic, extracted array |
-| convert.inner_err_lsb (dc_linearity, dc_linearity_corners) | at most 2 LSB | ss_cold, tt, ff_hot, 5 samples each | 2.0, 1.0, 0.67 LSB | CI | schematic, extracted array |
-| convert.offset_mv (no row) | none | tt, ss_cold, ff_hot, 5 samples each | -0.43 to +1.64 mV, nominal -0.13 to +0.03 mV | CI | schematic, extracted array |
+| convert.abs_err_lsb (conversion) | at most 4 LSB | ff_hot, tt, ss_cold, 5 samples each | 3, 2, 2 LSB | CI | schematic, extracted array |
+| convert.inner_err_lsb (dc_linearity) | at most 2 LSB | ss_cold, ff_hot, tt, 5 samples each | 1.0, 1.0, 0.83 LSB | CI | schematic, extracted array |
 | convert.model_diff_lsb (model_agreement) | at most 1 LSB | tt, ss_cold, ff_hot | 1, 1, 1 LSB | CI | model against schematic with extracted array |
 | decision.time_ns (decision_time) | at most 5 ns | ss_cold at 0 C, 105 C | 2.88 ns, 2.79 ns | CI | schematic, extracted array as load |
-| linearity.dnl_lsb (dnl) | at most 0.6 LSB | tt, 5 samples | 0.096 to 0.216 LSB | CI | model, weights of the extracted array through the drivers |
-| linearity.inl_lsb (inl) | at most 1.0 LSB | tt, 5 samples | 0.077 to 0.160 LSB | CI | model, weights of the extracted array through the drivers |
-| shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, ss_cold, tt | 0.0009, 0.0002, 0.0001 LSB | CI | schematic, extracted array |
-| shift.mean_lsb (project row shift_mean) | 9.5 to 10.5 LSB | ss_cold, ff_hot, tt | 10.03, 10.02, 10.00 LSB | CI | schematic, extracted array |
-| selftest.inl_err_lsb (selftest_error, stretch row selftest_error_stretch) | at most 0.5 LSB (stretch 0.3) | ff_hot, ss_cold, tt | 1.81, 1.58 LSB, and at tt no figure: the estimator refuses the histograms (2.38 LSB rms left over its fit), not met | CI | model, parameters of schematic blocks and extracted array |
-| supply.idd_ua (supply_current) | at most 250 uA | tt | 91.1 uA (VREF 40.4 uA) | CI | schematic, extracted array, logic as standard cells |
-| sndr.sndr_db (stretch row sndr_stretch) | at least 58 dB | ff_hot, tt, ss_cold | 59.1, 59.9, 60.3 dB at 498.5 kHz | CI | model, comparator noise from .noise (an estimate: 175, 135, 121 uV) and kT/C of the plates |
+| decision.memory_ns (project row decision_memory) | at most 5 ns | ss_cold at 0 C, 105 C | 2.91 ns, 2.80 ns, right after 13 mV the other way | CI | schematic, extracted array as load |
+| settling.error_lsb (project row dac_settling) | at most 0.25 LSB | ss_cold | 0.066 LSB at 31 ns | CI | schematic, extracted array, bus loads and trim |
+| linearity.dnl_lsb (dnl) | at most 0.6 LSB | tt, 5 samples | 0.104 to 0.263 LSB | CI | model, weights of the extracted array through the drivers |
+| linearity.inl_lsb (inl) | at most 1.0 LSB | tt, 5 samples | 0.076 to 0.153 LSB | CI | model, weights of the extracted array through the drivers |
+| shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, ss_cold, tt | 0.0007, 0.0002, 0.0002 LSB | CI | schematic, extracted array |
+| shift.mean_lsb (project row shift_mean) | 9.5 to 10.5 LSB | ss_cold, ff_hot, tt | 10.03, 10.02, 10.01 LSB | CI | schematic, extracted array |
+| selftest.inl_err_lsb (selftest_error, stretch row selftest_error_stretch) | at most 0.5 LSB (stretch 0.3) | ff_hot, tt, ss_cold | 0.88, 0.75, 0.42 LSB, not met | CI | model, parameters of schematic blocks and extracted array |
+| track_charge.pattern_ff (project row track_pattern) | at most 1 fF | ss_cold, ff_hot, tt | 14.8, 13.8, 11.1 fF, not met; the model's own figure 3.3, 2.8, 0.65 fF | CI | schematic, extracted array, bus loads and trim; model from ac probes |
+| supply.idd_ua (supply_current) | at most 250 uA | tt | 91.7 uA | CI | schematic, extracted array, logic as standard cells |
+| sndr.sndr_db (stretch row sndr_stretch) | at least 58 dB | ff_hot, tt, ss_cold | 59.1, 59.9, 60.3 dB at 498.5 kHz | CI | model, comparator noise from .noise (an estimate) and kT/C of the plates |
 | logic.failures (logic_bench) | 0 | one run | 0 on the RTL and on the gate netlist | CI | RTL and Yosys gates around the model at its designed values |
 | logic.reset_unknowns (logic_reset) | 0 | one run | 0 | CI | RTL and Yosys gates in Icarus |
 | flow.route_violations (flow_violations) | 0 | slow and fast Liberty | 0 | CI | the kit's OpenROAD flow |
-| flow.worst_slack_ns (flow_slack) | at least 0 ns | slow and fast Liberty, 5 % derate | 0.19 ns (fast hold) | CI | the kit's OpenROAD flow, routed and extracted |
+| flow.worst_slack_ns (flow_slack) | at least 0 ns | slow and fast Liberty, 5 % derate | 0.195 ns | CI | the kit's OpenROAD flow, routed and extracted |
 | ramp.floor_mv (project row ramp_floor) | at most 0.5 mV | ss_cold, tt, ff_hot | -0.15, -0.24, -0.33 mV | CI | schematic, extracted array |
-| ramp.top_v (project row ramp_top) | at least 0.83 V | ss_cold, tt, ff_hot | 0.865, 0.991, 1.093 V | CI | schematic, extracted array |
-| ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ff_hot, ss_cold | 5.0, 2.5, 2.4 LSB, not met | CI | schematic, extracted array |
-| stress.max_v (project row stress) | at most 1.65 V | ff_hot | 1.660 V, not met (stress.bulk_v 2.51 V, no row) | CI | schematic, extracted array |
-| weights.dnl_lsb (array_dnl, array_dnl_corners) | at most 0.6 LSB | tt; ss_cold and ff_hot, 5 samples each | 0.19 LSB; 0.20 LSB | CI, signoff/cdac.toml | extracted array |
+| ramp.top_v (project row ramp_top) | at least 0.83 V | ss_cold, tt, ff_hot | 0.852, 0.978, 1.059 V | CI | schematic, extracted array |
+| ramp.rest_v (project row ramp_peak) | 1.10 to 1.15 V | ff_hot | 1.125 V | CI | schematic |
+| ramp.clamp_ua (project row ramp_clamp_current) | at most 0.00125 uA | ff_hot, tt, ss_cold | 5.8e-5, 6.2e-6, 3.6e-7 uA | CI | schematic |
+| ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ss_cold, ff_hot | 0.466, 0.425, 0.369 LSB, not met | CI | schematic, extracted array |
+| stress.max_v (project row stress) | at most 1.65 V | ff_hot at 0 C, 105 C | 1.664, 1.658 V, not met | CI | schematic, extracted array |
+| weights.dnl_lsb (array_dnl_corners, standing in for array_dnl) | at most 0.6 LSB | tt, ss_cold, ff_hot, 5 samples each | 0.23 LSB | CI, signoff/cdac.toml | extracted array |
 | ramp_pair.max_diff_uv (no row) | none | tt | 0.2 uV at the first three samples, 26 to 31 uV later | sim, ramp_pair, 2026-12-22 | schematic, schematic array |
 
-All four planted faults are caught in CI: shift_driver_grounded by shift_mean, restore_without_floor (the restore without its floor of 10) by logic_bench with 84 failures, drivers_crossed (the drivers of bits 5 and 6 on each other's nets in the dacdrv schematic) by dnl at 32 LSB, and unit_on_neighbour_bus by lvs in signoff/cdac.toml.
+All four planted faults are caught in CI: shift_driver_grounded by shift_mean, restore_without_floor (the restore without its floor of 10) by logic_bench, drivers_crossed (the drivers of bits 5 and 6 on each other's nets in the dacdrv schematic) by dnl, and unit_on_neighbour_bus by lvs in signoff/cdac.toml.
 
-The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, array_dnl and the layout fault caught by lvs. The chramp configuration ends SIGNOFF OPEN: selftest_error, ramp_phase and stress are not met. Each stands in signoff/pending with its reason, beside the design items that are not done, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
+The cdac configuration ends SIGNOFF OPEN: zero DRC errors, an LVS match and the layout fault caught by lvs, but signoff refuses the locked row array_dnl, which lists three corners that set a supply the unit array does not have, so the project row array_dnl_corners runs the same figure meanwhile. The chramp configuration ends SIGNOFF OPEN: selftest_error, ramp_phase, track_pattern and stress are not met. Each stands in signoff/pending with its reason, beside the design items that are not done, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
 
-The self-test's model cases (`make selftest-cases`, sim, tt, 2026-12-23, before the weights were taken through the drivers, which moves them by under 0.1 %) run on an array whose binary bottom-plate nets have capacitance to fixed nodes in proportion to their weights, the balance that the built array lacks:
+The self-test's model cases (`make selftest-cases`, sim, tt, 2026-12-23) run on the built array with the parameters of the state before the last trim step, whose nominal case gave 0.78 LSB:
 
 | case | estimator's error | design review |
 |---|---|---|
-| balanced nets | 0.40 LSB | within 0.5 LSB |
-| shift of 10.05 LSB | 0.58 LSB | D2, must hold 0.5 LSB: missed |
-| comparator offset +3 sigma (3 mV) | 0.56 LSB | R6, must hold 0.5 LSB: missed |
-| comparator offset -3 sigma (-3 mV) | 0.49 LSB | R6, must hold 0.5 LSB: held |
-| shift drifting by 0.2 LSB over the range | 2.66 LSB | R2, must fail 0.5 LSB: fails |
+| shift of 10.05 LSB | 1.16 LSB | D2, must hold 0.5 LSB: missed |
+| comparator offset +3 sigma (3 mV) | 1.09 LSB | R6, must hold 0.5 LSB: missed |
+| comparator offset -3 sigma (-3 mV) | 0.69 LSB | R6, must hold 0.5 LSB: missed |
+| shift drifting by 0.2 LSB over the range | 2.79 LSB | R2, must fail 0.5 LSB: fails |
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), track_charge 70 s, offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The whole of CI on a clean clone took 25.0 minutes of wall time and 162 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.9 minutes. A second clean-clone CI run, on commit feb1da7, which changes only the documents, the plots target and the wording of signoff/pending, gave the same figures for every row in 26.6 minutes of wall time and 174 minutes of CPU time.
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes.
 
 ## Unit array
 
 ![unit array](doc/cdac_layout.png)
 
-The array is drawn by layout/cdac.tcl (`make layout` writes build/layout/cdac.gds). Its 1042 units of cap_cmim 2 x 2 um stand on a pitch of 4.0 by 4.3 um in 33 columns and 32 rows, inside a ring of 134 dummy units whose plates are both on vss. The block is 143 by 160 um. Every group is placed point-symmetrically about the array centre, and the single units of bit 0 and the termination sit beside the centre. Whole columns hold bits 9, 8 and 6, the seven middle columns hold the smaller groups, and the edge columns hold the large groups in proportion to their weights, so that the units beside the ring (which couple less to the top plate) are shared in proportion too. The shift units sit in the centre column, where the only line beside theirs is the offset group's. Each unit's plate drops through a via stack to a stub on Metal3 and its group's line on Metal2 in its column. The lines join one bus per group on Metal3 below the array, where the ports are, and a vss frame on Metal4 under the dummy ring lies between the top plate and the buses. The top plate is a TopMetal1 mesh over the array. No shield lies under the active units, because each bottom-plate net's capacitance to fixed nodes reaches the self-test ramp at every track (see the design notes).
+The array is drawn by layout/cdac.tcl (`make layout` writes build/layout/cdac.gds). Its 1042 units of cap_cmim 2 x 2 um stand on a pitch of 4.0 by 4.3 um in 33 columns and 32 rows, inside a ring of 134 dummy units whose plates are both on vss. The block is 143 by 160 um. Every group is placed point-symmetrically about the array centre, and the single units of bit 0 and the termination sit beside the centre. Whole columns hold bits 9, 8 and 6, the seven middle columns hold the smaller groups, and the edge columns hold the large groups in proportion to their weights, so that the units beside the ring (which couple less to the top plate) are shared in proportion too. The shift units sit in columns 15 and 17, where their line runs on the outer side beside bit 9's alone, and their bus lies beside bit 9's. Each unit's plate drops through a via stack to a stub on Metal3 and its group's line on Metal2 in its column. The lines join one bus per group on Metal3 below the array, where the ports are, and a vss frame on Metal4 under the dummy ring lies between the top plate and the buses. The top plate is a TopMetal1 mesh over the array. No shield lies under the active units, because each bottom-plate net's capacitance to fixed nodes reaches the self-test ramp at every track (see the design notes).
 
 Figures of the extraction (capacitance only, `signoff extract`, 2026-12-22):
 
@@ -83,9 +86,9 @@ Figures of the extraction (capacitance only, `signoff extract`, 2026-12-22):
 | vtop to vss and substrate | 80 fF, 1.2 % of C_I |
 | top plate to a unit's own plate besides the MIM | 0.567 to 0.569 fF for bits 9 to 5, 0.57 to 0.59 fF for the smaller groups |
 | bottom-plate net to vss and substrate | 0.41 to 0.50 fF a unit for bits 9 to 5 (247 fF for bit 9), 1.0 for bit 4, 0.36 to 0.91 for the groups of 10 units or fewer, 474 fF in all |
-| largest coupling of a switched net to the grounded shift net | 5.7 fF (bit 5); the offset group's 29 fF moves with VREF alone |
+| coupling to the grounded shift net | 57 fF from bit 9, 7.9 fF from bit 7, 4.6 fF from bit 5, 1.2 fF from the offset units (2026-12-23) |
 
-The wiring from the buses to the drivers and the sampler, and from the top plate to the comparator, is an estimate in spice/chramp_core.spice until those blocks are drawn.
+The wiring from the buses to the drivers and the sampler, and from the top plate to the comparator, is an estimate in spice/chramp_core.spice until those blocks are drawn, split into each bus's part to vss and its coupling to the neighbouring bottom-plate buses. The trim of cap_cmim to vss that brings the nets to one ratio to their weights sits there too.
 
 ## Pins
 
