@@ -9,6 +9,9 @@ module logic_bench;
   // a ramp reset must be over before the next track starts
   localparam real DISCHARGE = 200.0;
 
+  // a release this close to a sampling instant may be flagged either way
+  localparam real APERTURE = 0.5;
+
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic shift_en = 1'b0;
@@ -78,6 +81,7 @@ module logic_bench;
   bit         frame_was_primed = 1'b0;
   bit         frame_held;
   bit         frame_in_reset;
+  bit         frame_either;
   real        frame_released_for;
   bit         restore_held = 1'b0;
   logic [9:0] track_binary;
@@ -179,10 +183,11 @@ module logic_bench;
       frame_vin_uv = vin_uv;
       frame_dc = vin_settled;
 
-      // the sampling instant: was the ramp held in reset, by the synchronised copy
-      frame_held = set_expected && ramp_history[1];
+      // the sampling instant: the flag is ramp_rst itself at this edge
       frame_in_reset = ramp_rst === 1'b1;
       frame_released_for = $realtime - last_ramp_fall;
+      frame_either = set_expected && frame_released_for < APERTURE;
+      frame_held = frame_in_reset;
     end
   endtask
 
@@ -251,10 +256,8 @@ module logic_bench;
     code = trials[31];
 
     // a sample in the ramp's reset restores every binary and offset unit to
-    // ground, whatever the code and shift
-    if (frame_in_reset && !frame_held) fail("sample taken in the ramp's reset without the flag");
-    if (frame_held && !frame_in_reset && frame_released_for > 2.5 * PERIOD)
-      fail($sformatf("flag set at a sample %0.1f ns after the release", frame_released_for));
+    // ground, whatever the code and shift; a live sample restores its code
+    if (frame_either) frame_held = binary === 10'd0;
     restore_held = frame_held;
     if (frame_held) begin
       held_samples++;
@@ -352,8 +355,9 @@ module logic_bench;
     #2500;
   endtask
 
-  // between tracks, during a track, and just before and after the sampling instant
-  real release_ns[6] = '{300.0, 650.0, -100.0, -40.0, -2.0, 2.0};
+  // between tracks, during a track, and up to 100 ns before and just after the
+  // sampling instant
+  real release_ns[10] = '{300.0, 650.0, -100.0, -60.0, -40.0, -20.0, -2.0, 0.0, 2.0, 20.0};
 
   int seed = SEED;
 

@@ -21,6 +21,7 @@ module sar_ctrl (
   logic        shift_level;
   logic        offset_level;
   logic        held;
+  logic        reset_seen;
   logic        window;
   logic        primed;
   logic [3:0]  bit_index;
@@ -75,6 +76,7 @@ module sar_ctrl (
       shift_level <= 1'b0;
       offset_level <= 1'b1;
       held        <= 1'b0;
+      reset_seen  <= 1'b0;
       primed      <= 1'b0;
       dout        <= 10'd0;
       valid       <= 1'b0;
@@ -91,11 +93,12 @@ module sar_ctrl (
           valid       <= primed;
         end
         4'd3: begin
-          rise_part <= {drive, 1'b0, binary} ^ fall_part;
-          held      <= ramp_set & ramp_clk_sync;
+          rise_part  <= {drive, 1'b0, binary} ^ fall_part;
+          reset_seen <= ramp_rst;
         end
         4'd4: begin
           rise_part   <= {1'b1, sample, 10'b10_0000_0000} ^ fall_part;
+          held        <= reset_seen;
           shift_level <= shift;
           offset_level <= 1'b1;
           primed      <= 1'b1;
@@ -148,9 +151,10 @@ module sar_ctrl (
   // synchronised ramp_clk, and the flop is cleared from that same copy, so
   // no input of the flop moves near ramp_clk's edges. The flop is reset by
   // rst_n alone, so it is known from the reset on whatever ramp_clk does.
-  // held, taken at the sampling instant, is a second use of the same copy: a
-  // release less than about two clock cycles before a sampling instant still
-  // counts as a sample taken in reset.
+  // reset_seen samples ramp_rst itself at the sampling instant, the second
+  // use of the crossing, and held resolves it one cycle later, ten cycles
+  // before the restore. A release inside the first flop's aperture leaves the
+  // ramp within microvolts of its rest, so either value restores correctly.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) ramp_set <= 1'b0;
     else if (!ramp_clk_sync) ramp_set <= 1'b0;
