@@ -55,6 +55,7 @@ module chramp_model (
   real vcm;
   real vrp;
   real t_last;
+  real t_release;
   logic tracking;
   logic top_on;
   logic selftest;
@@ -295,6 +296,7 @@ module chramp_model (
 
     advance();
     selftest = ramp_en;
+    if (resetting && !ramp_rst) t_release = $realtime;
     resetting = ramp_rst;
 
     // sampling instant
@@ -376,6 +378,7 @@ module chramp_model (
     v_a = 0.0;
     v_sampled = 0.0;
     t_last = 0.0;
+    t_release = 0.0;
     tracking = 0;
     top_on = 0;
     selftest = 0;

@@ -106,17 +106,40 @@ module model_bench;
     end
   endtask
 
-  // interleaved self-test: shift_en toggles while ramp_clk is high, once a ramp
+  // interleaved self-test: shift_en toggles while ramp_clk is high, once a
+  // ramp. A sample belongs to the group of the shift_en that its track took,
+  // and the histograms hold groups 1 to 2q, whole ramps of both runs.
   int hist_off [1024];
   int hist_on [1024];
-  logic collecting = 1'b0;
-  logic sampled_shift;
+  int groups = 0;
+  int group = 0;
+  int sampled_group;
+  logic sampled_shift = 1'b0;
 
-  always @(negedge dut.sample) sampled_shift = dut.control.shift;
+  // +samples prints every counted sample's time since its ramp's release
+  // (-1 in the reset) and its level
+  logic trace = 1'b0;
+
+  real instant;
+
+  function automatic logic counted(input int index);
+    return index >= 1 && index <= groups;
+  endfunction
+
+  always @(negedge dut.sample) begin
+    if (dut.control.shift !== sampled_shift) group++;
+    sampled_shift = dut.control.shift;
+    sampled_group = group;
+    instant = $realtime;
+    #0.02;
+    if (trace && counted(sampled_group))
+      $display("selftest_sample shift %0d since_ns %.3f level_v %.9f", sampled_shift,
+               dut.resetting ? -1.0 : instant - dut.t_release, dut.v_sampled);
+  end
 
   always @(posedge valid) begin
     #1;
-    if (collecting) begin
+    if (counted(sampled_group)) begin
       if (sampled_shift) hist_on[dout]++;
       else hist_off[dout]++;
     end
@@ -124,28 +147,33 @@ module model_bench;
 
   task automatic run_selftest(input int ramps, input int p, input real drift);
     real ramp_period;
+    real start;
     int periods;
     ramp_period = 1000.0 * (23.0 + real'(p) / real'(ramps));
     for (int code = 0; code < 1024; code++) begin
       hist_off[code] = 0;
       hist_on[code] = 0;
     end
+    periods = 2 * ramps;
+    groups = periods;
+    group = 0;
     ramp_clk = 1'b1;
     ramp_en = 1'b1;
-    periods = 2 * ramps;
 
-    // the first period after ramp_en rises is left out
-    for (int period = -1; period < periods; period++) begin
-      if (period == 0) collecting = 1'b1;
+    // Each period starts at its own multiple of the period from the first
+    // one, because delays rounded to 1 ps period by period would drift the
+    // release phases by nanoseconds over a cycle. The first period after
+    // ramp_en rises is left out.
+    start = $realtime;
+    for (int period = -1; period <= periods; period++) begin
+      #(start + (period + 1) * ramp_period - $realtime);
       dut.slope_scale = 1.0 + drift * (real'(period) / real'(periods) - 0.5);
       ramp_clk = 1'b1;
       #1000.0 shift_en = (period + 1) % 2;
+      if (period == periods) break;
       #2000.0 ramp_clk = 1'b0;
-      #(ramp_period - 3000.0);
     end
-    ramp_clk = 1'b1;
-    collecting = 1'b0;
-    #1000.0;
+    #2000.0;
     $display("selftest_ramps %0d", ramps);
     for (int code = 0; code < 1024; code++)
       $display("selftest_count %0d off %0d on %0d", code, hist_off[code], hist_on[code]);
@@ -170,6 +198,7 @@ module model_bench;
     real drift;
 
     if (!$value$plusargs("mode=%s", mode)) mode = "";
+    trace = $test$plusargs("samples");
     start();
     if (mode == "dc") begin
       if (!$value$plusargs("inputs=%s", path)) begin

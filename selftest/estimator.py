@@ -15,7 +15,7 @@ CODES = 1024
 TRANSITIONS = np.arange(1, CODES)
 WIDTHS = np.arange(1, CODES - 1)
 
-ORDER = 4
+ORDER = 6
 
 # Four harmonics at most: the one near step/shift (about 6) cancels in the shift
 # equations and leaves the fit singular. The staircase's tooth is kept beside them,
@@ -25,14 +25,21 @@ HARMONICS = 4
 STEP_ORDER = 1
 PHASE_STEPS = 512
 BAND_PASSES = 4
-RELEASE_SPAN = 0.05
-RELEASE_STEPS = 41
+# a comparator offset of 3 mV moves the rest level about 4 codes, 0.07 of a period
+RELEASE_SPAN = 0.15
+RELEASE_STEPS = 61
+RELEASE_FLOOR = 0.1
 SLOPE_DELTA = 1e-3
 LIFT_FLOOR = 10
 LIFT_GUARD = 0.01
 JUMP_MIN_LSB = 0.1
-# the ramp at rest (0 V) reads 8 offset units below code 0 of the unshifted run
+# the ramp at rest (0 V) reads 8 offset units below code 0 of the unshifted run, the
+# first guess of the release; the fit then takes the rest level from the release
 REST_LEVEL = -8.0
+# the shifted run restores its code plus this many units
+DESIGNED_SHIFT = 10
+SHIFT_STEPS = 8
+SHIFT_TOLERANCE = 1e-6
 MAX_RESIDUAL_LSB = 1.0
 SHIFT_RANGE_LSB = (2.0, 100.0)
 
@@ -92,10 +99,12 @@ class Estimate:
     step: Polynomial
     lift: float
     release: float
+    rest: float
     residual: float
     noise_gain: float
     ramps: int
     samples_per_code: float
+    fit: "_RampFit" = dataclasses.field(repr=False, compare=False, default=None)
 
 
 def estimate(hist_off, hist_on, ramps, period=None, order=ORDER, step_order=STEP_ORDER,
@@ -145,8 +154,9 @@ def estimate(hist_off, hist_on, ramps, period=None, order=ORDER, step_order=STEP
                     harmonics=fit.waves * turns / width,
                     phase=float(fit.phase) if staircase else np.nan, step=step,
                     lift=float(fit.lift_size / width), release=float(fit.release),
+                    rest=float(fit.rest_level()),
                     residual=float(residual), noise_gain=fit.noise_gain(), ramps=ramps,
-                    samples_per_code=(off[WIDTHS].mean() + on[WIDTHS].mean()) / 2)
+                    samples_per_code=(off[WIDTHS].mean() + on[WIDTHS].mean()) / 2, fit=fit)
 
 
 def crossing_times(counts, ramps):
@@ -316,6 +326,9 @@ class _RampFit:
         self.shift_lsb = shift_guess
         self.bands = (np.zeros_like(times_off), np.zeros_like(times_on))
         self.lower = 0 if shift_guess > 0 else 1
+        self.shifted = 1 - self.lower
+        first = self.times[self.lower][:4]
+        self.first_line = np.polyfit(first, TRANSITIONS[:4], 1)
         self.release = self._release_guess()
         self.phase = 0.0
         self._fixed = self._fixed_columns()
@@ -337,7 +350,7 @@ class _RampFit:
 
             # The floor can only lift the ramp. A lift fitted below JUMP_MIN_LSB at its
             # jump is taken out, because its masked crossings cost more than it explains.
-            jump = self.lift_size * self.shift_lsb * (LIFT_FLOOR - REST_LEVEL)
+            jump = self.lift_size * self.shift_lsb * (LIFT_FLOOR - self.rest_level())
             if self.lift and jump < JUMP_MIN_LSB:
                 self.lift = False
                 self._adopt(*self._solve())
@@ -366,13 +379,17 @@ class _RampFit:
         return self._base(times, levels) @ self.coefficients[:width]
 
     def _columns(self, run, phase, release, band):
-        parts = [self._fixed[run]]
-        times, levels = self.times[run], self._levels()[run]
+        return self.shape_columns(run, self.times[run], self._levels()[run], phase, release, band,
+                                  self._fixed[run])
+
+    def shape_columns(self, run, times, levels, phase, release, band=0.0, fixed=None):
+        """Every fitted shape of one run at the given times and levels, one column each."""
+        parts = [self._base(times, levels) if fixed is None else fixed]
         if self.staircase:
             powers = (levels[:, None] / (CODES - 1)) ** np.arange(self.step_order + 1)
             parts.append(tooth(times - phase, band)[:, None] * powers)
         if self.lift:
-            parts.append(self.lift_shape(times, release)[:, None])
+            parts.append(self.memory(run, times, release)[:, None])
         return np.hstack(parts)
 
     def _rows(self, phase=None, release=None):
@@ -446,29 +463,79 @@ class _RampFit:
 
     def _release_guess(self):
         """Release time from the lower run's first transitions, taken back to the rest level."""
-        times = self.times[self.lower][:4]
-        slope, start = np.polyfit(times, TRANSITIONS[:4], 1)
+        slope, start = self.first_line
         return (REST_LEVEL - start) / slope
 
-    def lift_shape(self, times, release):
-        """Codes by which the first live sample lies below the floor, for every sample after it.
+    def rest_level(self, release=None):
+        """Level of the ramp at the release, on the line through the lower run's first transitions."""
+        slope, start = self.first_line
+        return start + slope * (self.release if release is None else release)
 
-        The first period's levels against time are the lower run's first transitions, joined
-        to the rest level at the release.
+    def level_at(self, times):
+        """Level of a sample taken at each time, in codes of the lower run, from its crossings.
+
+        Before the first crossing the level follows the line through the first four.
         """
-        first = self.times[self.lower][:LIFT_FLOOR + 2]
-        release = min(release, first[0] - 1e-6)
-        knots = np.concatenate(([release], first))
-        levels = np.concatenate(([REST_LEVEL], TRANSITIONS[:LIFT_FLOOR + 2]))
+        first = self.times[self.lower]
+        slope, start = self.first_line
+        return np.where(times < first[0], start + slope * times,
+                        np.interp(times, first, TRANSITIONS.astype(float)))
+
+    def departure(self, run, times):
+        """Units restored to vref less the sample, for a sample of one run taken at each time.
+
+        The lower run restores its code and the upper run its code plus the designed shift,
+        both at least the floor, so the upper run's excess shift and every code's
+        quantisation residue are in it.
+        """
+        level = self.level_at(times)
+        if run == self.lower:
+            code = np.floor(level)
+        else:
+            code = np.floor(np.interp(times, self.times[run], TRANSITIONS.astype(float),
+                                      left=0.0)) + DESIGNED_SHIFT
+        return np.maximum(code, LIFT_FLOOR) - level
+
+    def memory(self, run, times, release):
+        """Departures of the earlier restores of each sample's ramp, summed.
+
+        The restore after a sample in the ramp's reset grounds the array at the rest level and
+        leaves nothing. Every later restore leaves its departure in all the ramp's later
+        samples, with the weight `lift`. The first live sample's departure is taken exactly,
+        and holds the floor's lift. Each later one enters with its mean over the release
+        phase, the quantisation residue's half unit plus the upper run's excess shift, because
+        a sample's crossing averages over residues that change within a code.
+        """
         since = times - release
-        level = np.interp(release + since % 1, knots, levels)
-        return np.where(since >= 1, np.maximum(LIFT_FLOOR - level, 0.0), 0.0)
+        first = times - np.floor(np.maximum(since, 0.0))
+        later = np.maximum(np.floor(since) - 1, 0.0)
+        mean = -0.5 - (self.excess() if run != self.lower else 0.0)
+        return np.where(since >= 1, self.departure(run, first) + mean * later, 0.0)
+
+    def excess(self):
+        """Units by which the shift exceeds the units that the upper run restores."""
+        return abs(self.shift_lsb) - DESIGNED_SHIFT
 
     def _search_release(self):
+        """Release at the middle of the misfit's floor, within RELEASE_SPAN of the guess.
+
+        The release only places the lift's jumps, so the misfit stays flat while a jump moves
+        between two crossings, and the masked gap's crossings lie in the middle of that floor.
+        Every pass searches around the guess from the first crossings, because a search
+        around the last pass's release can walk away from it while the fit settles.
+        """
+        centre = self._release_guess()
         for span in (RELEASE_SPAN, 2 * RELEASE_SPAN / (RELEASE_STEPS - 1)):
-            grid = self.release + np.linspace(-span, span, RELEASE_STEPS)
-            sums = [self._solve(release=release)[1] for release in grid]
-            self.release = grid[int(np.argmin(sums))]
+            grid = centre + np.linspace(-span, span, RELEASE_STEPS)
+            sums = np.array([self._solve(release=release)[1] for release in grid])
+            best = int(np.argmin(sums))
+            floor = sums <= sums[best] + RELEASE_FLOOR * (sums.max() - sums[best])
+            low = high = best
+            while low > 0 and floor[low - 1]:
+                low -= 1
+            while high < len(grid) - 1 and floor[high + 1]:
+                high += 1
+            self.release = centre = (grid[low] + grid[high]) / 2
 
     def _update_bands(self):
         """Half width of each ordered band: the step over the slope of the ramp between falls."""
@@ -486,6 +553,53 @@ class _RampFit:
         self.bands = tuple(bands)
 
     def _update_shift(self):
-        levels = self.transitions()
-        self.shift_lsb = (CODES - 2) / (levels[-1] - levels[0])
-        self._fixed = self._fixed_columns()
+        """The shift at which the fit reads the same shift back, found by the secant method.
+
+        The shifted run's drift and the harmonics' levels depend on the shift itself, and a
+        plain repeat converges slowly where the lift is large.
+        """
+        def read_back(shift):
+            self.shift_lsb = shift
+            self._fixed = self._fixed_columns()
+            self._adopt(*self._solve())
+            levels = self.transitions()
+            return (CODES - 2) / (levels[-1] - levels[0]) - shift
+
+        before, after = self.shift_lsb, None
+        miss_before = read_back(before)
+        after = before + miss_before
+        for _ in range(SHIFT_STEPS):
+            miss = read_back(after)
+            if abs(miss) < SHIFT_TOLERANCE or miss == miss_before:
+                break
+            before, after, miss_before = after, after - miss * (after - before) / (miss - miss_before), miss
+
+
+def sample_misfit(result, since, levels, runs):
+    """Sampled levels less the estimator's own shapes, fitted to the samples themselves.
+
+    since is each sample's time after its ramp's release in conversion periods, levels its
+    level in LSB on the scale of the first histogram's codes, and runs 0 or 1 for the
+    histogram that it went to. The shapes are those of `result`, with its staircase phase,
+    release and first crossings, and their sizes are fitted afresh by least squares in the
+    time domain. The estimate's own misfit needs no histogram order, so the tooth has no band.
+    """
+    fit = result.fit
+    since, levels, runs = (np.asarray(values) for values in (since, levels, runs))
+    if not (since.shape == levels.shape == runs.shape) or since.ndim != 1 or since.size == 0:
+        raise ValueError("sample times, levels and runs must be equal lists of samples")
+    if not np.all(np.isfinite(since) & np.isfinite(levels)) or np.any(since < 0):
+        raise ValueError("every sample needs a finite level and a time after its release")
+    if not np.all((runs == 0) | (runs == 1)):
+        raise ValueError("a sample's run is 0 or 1")
+    columns = np.zeros((since.size, 0))
+    for run in (0, 1):
+        taken = runs == run
+        shapes = fit.shape_columns(run, fit.release + since[taken], levels[taken], fit.phase,
+                                   fit.release)
+        if columns.shape[1] == 0:
+            columns = np.zeros((since.size, shapes.shape[1]))
+        columns[taken] = shapes
+    columns = np.hstack([np.ones((since.size, 1)), columns])
+    coefficients = np.linalg.lstsq(columns, levels, rcond=None)[0]
+    return levels - columns @ coefficients
