@@ -44,22 +44,22 @@ C {lab_pin.sym} 880 0 0 0 {name=l12 lab=g[2:0]}
 C {lab_pin.sym} 920 30 0 0 {name=l13 lab=bb[2:0]}
 C {lab_pin.sym} 920 0 0 0 {name=l14 lab=vss}
 T {bottom plate onto vs} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mp[2:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=t[2:0]}
-C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=x[2:0]}
-C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=g[2:0]}
-C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=t[2:0]}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mp[2] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=t[2]}
+C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=x[2]}
+C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=g[2]}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=t[2]}
 T {passes t to the gate} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mx[2:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=x[2:0]}
-C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=enb[2:0]}
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=bb[2:0]}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mx[2:1] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=x[2:1]}
+C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=enb[2:1]}
+C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=bb[2:1]}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
 T {with mi a transmission gate: holds x at vs, so mp sees a full vdd, and lets go of x as the track ends (an nmos on g kept feeding bb from mxp)} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mi[2:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l23 lab=x[2:0]}
-C {lab_pin.sym} -20 400 0 0 {name=l24 lab=en[2:0]}
-C {lab_pin.sym} 20 430 0 0 {name=l25 lab=bb[2:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mi[2:1] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l23 lab=x[2:1]}
+C {lab_pin.sym} -20 400 0 0 {name=l24 lab=en[2:1]}
+C {lab_pin.sym} 20 430 0 0 {name=l25 lab=bb[2:1]}
 C {lab_pin.sym} 20 400 0 0 {name=l26 lab=vss}
 T {starts the boost} 40 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=Mxp[2:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -129,11 +129,12 @@ C {lab_pin.sym} 320 1170 0 0 {name=l75 lab=vb0}
 C {lab_pin.sym} 280 1200 0 0 {name=l76 lab=g[0]}
 C {lab_pin.sym} 320 1230 0 0 {name=l77 lab=vs}
 C {lab_pin.sym} 320 1200 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=Mswbt l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=Mswbt l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l79 lab=vbt}
 C {lab_pin.sym} 580 1200 0 0 {name=l80 lab=g[0]}
 C {lab_pin.sym} 620 1230 0 0 {name=l81 lab=vs}
 C {lab_pin.sym} 620 1200 0 0 {name=l82 lab=vss}
+T {0.3u so that vbt keeps up with vs as the track opens (at 0.15u the gate rose 1.66 V above vbt with the ramp at its clamp); two fingers share one drain, so vbt's junction stays near that of 0.15u} 640 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=Mswbo l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l83 lab=vbo}
 C {lab_pin.sym} 880 1200 0 0 {name=l84 lab=g[0]}
@@ -309,3 +310,27 @@ C {sg13g2_pr/cap_cmim.sym} 1500 4000 0 0 {name=Cenbd[2:0] model=cap_cmim w=4e-6 
 C {lab_pin.sym} 1500 3970 0 0 {name=l353 lab=enbd[2:0]}
 C {lab_pin.sym} 1500 4030 0 0 {name=l354 lab=vss}
 T {25 fF on each delay node: the long inverters' input edges overshot these nodes by 0.45 V, past 1.65 V on the next gate} 1240 4040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=Mp[1] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4370 0 0 {name=l401 lab=t[1]}
+C {lab_pin.sym} -20 4400 0 0 {name=l402 lab=x[1]}
+C {lab_pin.sym} 20 4430 0 0 {name=l403 lab=g[1]}
+C {lab_pin.sym} 20 4400 0 0 {name=l404 lab=t[1]}
+T {0.5u: the input switches' gate rises slower, so bb[1] dips less below ground before ms closes and mxp stays under 1.65 V} 40 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4400 0 0 {name=Mp[0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 4370 0 0 {name=l405 lab=t[0]}
+C {lab_pin.sym} 580 4400 0 0 {name=l406 lab=x[0]}
+C {lab_pin.sym} 620 4430 0 0 {name=l407 lab=g[0]}
+C {lab_pin.sym} 620 4400 0 0 {name=l408 lab=t[0]}
+T {passes t to the gate} 640 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4400 0 0 {name=Mx[0] l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 4370 0 0 {name=l409 lab=x[0]}
+C {lab_pin.sym} 880 4400 0 0 {name=l410 lab=enb[0]}
+C {lab_pin.sym} 920 4430 0 0 {name=l411 lab=bb[0]}
+C {lab_pin.sym} 920 4400 0 0 {name=l412 lab=vdd}
+T {weak, with mi[0]} 940 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4400 0 0 {name=Mi[0] l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4370 0 0 {name=l413 lab=x[0]}
+C {lab_pin.sym} 1180 4400 0 0 {name=l414 lab=en[0]}
+C {lab_pin.sym} 1220 4430 0 0 {name=l415 lab=bb[0]}
+C {lab_pin.sym} 1220 4400 0 0 {name=l416 lab=vss}
+T {weak, so x[0] misses most of bb[0]'s dip below ground as the track opens and mxp[0] stays under 1.65 V} 1240 4440 0 0 0.2 0.2 {}
