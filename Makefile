@@ -8,6 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CORNER ?= tt
 
 .PHONY: all netlists logic model gates flow layout layout-png plots selftest-cases run test signoff pytest ramp-pair crossings clean
 
@@ -63,11 +64,19 @@ build/gates/sg13g2_ports.v: $(STDCELL)/spice/sg13g2_stdcell.spice
 	  if (pins != "") printf "(* blackbox *)\nmodule %s (%s);\n  inout %s;\nendmodule\n", $$2, pins, pins }' $< > $@
 
 # main job: the whole converter and the model at typical, codes against the
-# designed transfer; the table fails when the run left no codes
-RUN_LOG := build/signoff/chramp.sim.convert/spec/convert/tt
-run: all
-	signoff sim signoff/chramp.toml convert --corner tt --samples 0
-	SIGNOFF_DIR=$(RUN_LOG) python3 benches/figures.py table
+# designed transfer; the table fails when the run left no codes or the model's
+RUN_OUT := build/signoff/run
+RUN_LOG := $(RUN_OUT)/spec/convert/tt
+run:
+	@echo "run: building netlists, logic, model, gate netlist and unit array (make all)"
+	@$(MAKE) --no-print-directory all
+	@rm -rf $(RUN_OUT)
+	@echo "run: convert bench at tt through signoff sim, about 5 minutes"
+	@python3 benches/figures.py stages $(RUN_LOG) & stages=$$!; \
+	signoff sim signoff/chramp.toml convert --corner tt --samples 0 --out $(RUN_OUT); status=$$?; \
+	kill $$stages 2>/dev/null; exit $$status
+	@echo "run: table of codes from $(RUN_LOG)"
+	@SIGNOFF_DIR=$(RUN_LOG) python3 benches/figures.py table
 
 test: all signoff pytest
 
@@ -83,10 +92,10 @@ pytest:
 plots:
 	python3 benches/plots.py doc
 
-# outside CI: the self-test's model cases (shift of 10.05 LSB, 3 sigma of offset each way,
-# a drifting shift) on the built array
+# outside CI: the self-test's model cases (shifts of 10.05 and 9.95 LSB, 3 sigma of offset
+# each way, a drifting shift) on the built array at CORNER
 selftest-cases: all
-	signoff sim signoff/chramp.toml selftest_cases --corner tt
+	signoff sim signoff/chramp.toml selftest_cases --corner $(CORNER)
 
 # outside CI: the whole converter digitising its own ramp, shift off and on
 ramp-pair: all

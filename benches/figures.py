@@ -4,7 +4,11 @@
 import math
 import os
 import re
+import signal
 import sys
+import time
+
+import numpy
 
 FULL_SCALE_SHARE = (5, 35, 65, 95)
 SHIFT_INPUTS_MV = (80, 160, 240, 320, 400, 480, 560, 640, 720)
@@ -16,6 +20,14 @@ RAMP_RUNS = ("a", "b", "a_vin0")
 RAMP_MIN_POINTS = 8
 RAMP_START_NS = (50, 150)
 DECISIONS = 80
+MODEL_LOG = "model_dc.log"
+
+# first file that each stage of the convert bench writes in its folder
+RUN_STAGES = (
+    ("run.sp", "transistor conversion at four inputs, two conversions each (benches/convert.sp)"),
+    ("params_core.spice", "model's parameter runs at the corner (benches/param_*.sp)"),
+    ("model_inputs.txt", "model at the same inputs in Icarus (build/model/model.vvp)"),
+)
 
 
 class FigureError(Exception):
@@ -53,13 +65,27 @@ def _refuse_failed(text, tag):
         raise FigureError("measure failed: %s" % failed[0])
 
 
-def _codes_by_input(text):
-    """The 10-bit codes of each input in uV, from the convert_point lines."""
+def _codes(text, tag):
     by_input = {}
-    for vin_uv, code in _points(text, "convert_point", ("vin_uv", "code")):
+    for vin_uv, code in _points(text, tag, ("vin_uv", "code")):
         if code != int(code) or not 0 <= code <= 1023:
             raise FigureError("code %g is not a 10-bit code" % code)
         by_input.setdefault(int(vin_uv), []).append(int(code))
+    return by_input
+
+
+def _codes_by_input(text):
+    """The 10-bit codes of each input in uV, from the convert_point lines."""
+    return _codes(text, "convert_point")
+
+
+def model_codes(text):
+    """The model's codes of each input in uV, from the model_point lines of its finished dc run."""
+    if not any(line.startswith("model_done") for line in text.splitlines()):
+        raise FigureError("the model's run did not finish")
+    by_input = _codes(text, "model_point")
+    if not by_input:
+        raise FigureError("no model_point line in the model's log")
     return by_input
 
 
@@ -142,30 +168,40 @@ def ramp_figures(text, vref):
               (rows[0] for rows in runs.values())]
     tops = [rows[0][4] for rows in runs.values()]
 
+    tracks = _points(text, "ramp_track", ("frame", "start_us"), keyed=True)
     ramps = {}
     for name, rows in points.items():
         frames = [int(frame) for frame, _, _ in rows]
         if frames != list(range(1, len(frames) + 1)):
             raise FigureError("run %s: frames %s are not 1, 2, 3 ..." % (name, frames))
-        ramps[name] = [(t_us, v) for _, t_us, v in rows if t_us > 0 and v <= vref]
+        ramps[name] = [(t_us, v, count) for (_, t_us, v), count in zip(rows, _tracks_since_release(name, rows, tracks))
+                       if t_us > 0 and v <= vref]
         if len(ramps[name]) < RAMP_MIN_POINTS:
             raise FigureError("run %s: %d samples on the ramp, expected at least %d"
                               % (name, len(ramps[name]), RAMP_MIN_POINTS))
 
-    merged = sorted([(t_us, v, "a") for t_us, v in ramps["a"]] + [(t_us, v, "b") for t_us, v in ramps["b"]])
-    if any(left[2] == right[2] for left, right in zip(merged, merged[1:])):
+    merged = sorted([sample + ("a",) for sample in ramps["a"]] + [sample + ("b",) for sample in ramps["b"]])
+    if any(left[3] == right[3] for left, right in zip(merged, merged[1:])):
         raise FigureError("the samples of phases a and b do not alternate")
-    offsets = [(time_b - time_a) % 1.0 for (time_a, _), (time_b, _) in zip(ramps["a"], ramps["b"])]
+    offsets = [(b[0] - a[0]) % 1.0 for a, b in zip(ramps["a"], ramps["b"])]
     if not all(0.45 <= offset <= 0.55 for offset in offsets):
         raise FigureError("phase b is not half a frame from phase a: %s us" % offsets)
+
     # each sample against the chord of the other phase's neighbours, at equal time since release
+    times = []
     differences = []
-    for (t_left, v_left, _), (t_mid, v_mid, _), (t_right, v_right, _) in zip(merged, merged[1:], merged[2:]):
-        chord = v_left + (v_right - v_left) * (t_mid - t_left) / (t_right - t_left)
-        differences.append(abs(v_mid - chord))
+    extra = []
+    for left, middle, right in zip(merged, merged[1:], merged[2:]):
+        share = (middle[0] - left[0]) / (right[0] - left[0])
+        times.append(middle[0])
+        differences.append(middle[1] - (left[1] + (right[1] - left[1]) * share))
+        extra.append(middle[2] - (left[2] + (right[2] - left[2]) * share))
+    loss = _track_loss(times, differences, extra)
+    stairs = [-level * beyond for level, beyond in zip(loss, extra)]
+    stair = max((level * abs(beyond) for level, beyond in zip(loss, extra)), key=abs)
 
     leak_rows = _points(text, "ramp_leak", ("frame", "t_us", "leak_uv"), keyed=True).get("a_vin0", [])
-    on_ramp = {round(t_us, 4) for t_us, _ in ramps["a"]}
+    on_ramp = {round(t_us, 4) for t_us, _, _ in ramps["a"]}
     leaks = [abs(leak_uv) * 1e-6 for _, t_us, leak_uv in leak_rows if round(t_us, 4) in on_ramp]
     if len(leaks) != len(on_ramp):
         raise FigureError("run a_vin0 differs from run a at %d of its %d samples on the ramp, expected all"
@@ -174,10 +210,44 @@ def ramp_figures(text, vref):
     # the clamp's device can also give the ramp current (leakage from its well), which disturbs it as much
     return {"floor_mv": 1000 * max(starts),
             "top_v": min(tops),
-            "phase_diff_lsb": max(differences) / lsb,
+            "phase_diff_lsb": max(abs(difference) for difference in differences) / lsb,
+            "phase_stair_lsb": stair / lsb,
+            "phase_rest_lsb": max(abs(difference - part) for difference, part in zip(differences, stairs)) / lsb,
             "vin_leak_lsb": max(leaks) / lsb,
             "rest_v": rest_v,
             "clamp_ua": abs(clamp_ua)}
+
+
+def _tracks_since_release(name, rows, tracks):
+    """Tracks that started after the release, up to and including each sample's own."""
+    starts = tracks.get(name, [])
+    if [int(frame) for frame, _ in starts] != [int(frame) for frame, _, _ in rows]:
+        raise FigureError("run %s: track starts of frames %s, expected one for each sample"
+                          % (name, [int(frame) for frame, _ in starts]))
+    counts = []
+    started = 0
+    for (frame, t_us, _), (_, start_us) in zip(rows, starts):
+        if start_us >= t_us:
+            raise FigureError("run %s frame %d: track starts at %g us, not before its sample" % (name, frame, start_us))
+        started += start_us > 0
+        counts.append(started)
+    return counts
+
+
+def _track_loss(times, differences, extra):
+    """Ramp level that one track takes near each sample, fitted to the differences from the chords.
+
+    A difference holds that loss times the tracks that its sample has beyond its chord, plus the
+    chord's error on the ramp's curvature, taken as constant. The loss may change linearly along
+    the ramp, as the estimator's staircase does.
+    """
+    times = numpy.array(times)
+    extra = numpy.array(extra)
+    basis = numpy.column_stack([numpy.ones(len(times)), -extra, -extra * times])
+    solution, _, rank, _ = numpy.linalg.lstsq(basis, numpy.array(differences), rcond=None)
+    if rank < basis.shape[1]:
+        raise FigureError("phases a and b have the same tracks since release: no staircase to fit")
+    return [float(solution[1] + solution[2] * time) for time in times]
 
 
 def _reference_uv(text):
@@ -187,29 +257,63 @@ def _reference_uv(text):
     return round(reference[0][0])
 
 
-def convert_table(text):
-    """The codes of each input beside the designed code, as a small text table."""
+def convert_table(text, model_text):
+    """The transistor and model codes of each input beside the designed code, as a small text table."""
     vref_uv = _reference_uv(text)
-    by_input = _codes_by_input(text)
-    if not by_input:
-        raise FigureError("no convert_point line in the log")
-    lines = ["%10s  %-12s %s" % ("vin (uV)", "codes", "designed")]
-    for vin_uv in sorted(by_input):
-        codes = " ".join(str(code) for code in by_input[vin_uv])
-        lines.append("%10d  %-12s %d" % (vin_uv, codes, designed_code(vin_uv, vref_uv)))
+    transistor = _codes_by_input(text)
+    if not transistor:
+        raise FigureError("no convert_point line in the transistor run's log")
+    model = model_codes(model_text)
+    if sorted(model) != sorted(transistor):
+        raise FigureError("the model converted %s uV, the transistors %s uV" % (sorted(model), sorted(transistor)))
+    lines = ["%10s  %-12s %-12s %s" % ("vin (uV)", "transistor", "model", "designed")]
+    for vin_uv in sorted(transistor):
+        if len(model[vin_uv]) != len(transistor[vin_uv]):
+            raise FigureError("%d model codes and %d transistor codes at %d uV"
+                              % (len(model[vin_uv]), len(transistor[vin_uv]), vin_uv))
+        lines.append("%10d  %-12s %-12s %d" % (vin_uv, " ".join(map(str, transistor[vin_uv])),
+                                               " ".join(map(str, model[vin_uv])), designed_code(vin_uv, vref_uv)))
     return "\n".join(lines)
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in ("convert", "shift", "ramp", "table"):
-        print("usage: figures.py convert|shift|ramp|table  (reads $SIGNOFF_DIR/run.log)", file=sys.stderr)
-        return 2
-    log = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+def watch_stages(folder, poll_s=0.2):
+    """Prints a line as each stage of the convert bench leaves its first file in folder, until stopped."""
+    start = time.monotonic()
+    waiting = list(RUN_STAGES)
+
+    def report():
+        for stage in [stage for stage in waiting if os.path.exists(os.path.join(folder, stage[0]))]:
+            print("run: %s (after %.0f s)" % (stage[1], time.monotonic() - start), flush=True)
+            waiting.remove(stage)
+
+    # the model's stage takes seconds, so a stop can come before its line: look once more
+    signal.signal(signal.SIGTERM, lambda *_: sys.exit(0))
     try:
-        with open(log) as handle:
-            text = handle.read()
+        while waiting:
+            report()
+            time.sleep(poll_s)
+    finally:
+        report()
+
+
+def _read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "stages":
+        watch_stages(argv[2])
+        return 0
+    if len(argv) != 2 or argv[1] not in ("convert", "shift", "ramp", "table"):
+        print("usage: figures.py convert|shift|ramp|table  (reads $SIGNOFF_DIR/run.log)\n"
+              "       figures.py stages FOLDER", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        text = _read(os.path.join(folder, "run.log"))
         if argv[1] == "table":
-            print(convert_table(text))
+            print(convert_table(text, _read(os.path.join(folder, MODEL_LOG))))
             figures = convert_figures(text, _reference_uv(text))
         elif argv[1] == "shift":
             figures = shift_figures(text)

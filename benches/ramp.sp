@@ -51,7 +51,7 @@ vlvl0 lvl0 0 pwl(0 {vdd})
 .options method=gear reltol=1e-5
 .control
 set num_threads=1
-save v(xcore.vramp) v(xcore.vb9) v(sample) v(ramp_rst)
+save v(xcore.vramp) v(xcore.vb9) v(sample) v(track) v(ramp_rst)
 
 let vsup = @vdd[dc]
 let half = vsup/2
@@ -65,6 +65,7 @@ let code_b = vector(frames + 1)
 let level_wave = vector(2*(2*frames + 1))
 let reset_wave = vector(14)
 let sample_times = vector(frames + 1)
+let track_times = vector(frames + 1)
 let sample_levels = vector(frames + 1)
 let phase_a_levels = vector(frames + 1)
 
@@ -163,19 +164,23 @@ foreach run 0 1 2 3
 
   * bottom plates just before the top-plate switch opens; its edge kicks them by 0.5 mV
   * figures.py compares each sample of one phase with the chord through the other phase's neighbours
-  * at equal time since release: phase_diff_lsb is the largest difference up to full scale
+  * at equal time since release: phase_diff_lsb is the largest difference up to full scale. The track
+  * starts give each sample's tracks since release, which split it into the tracks' loss and the rest.
   let n = 1
   while n le frames
     let t_sample = -1
     let v_sample = -1
+    let t_track = -1
     meas tran t_sample when v(sample)=$&half fall=$&n
+    meas tran t_track when v(track)=$&half rise=$&n
     let t_hold = t_sample - 0.5n
     meas tran v_sample find v(xcore.vb9) at=$&t_hold
-    if t_sample le 0 or v_sample le -1
+    if t_sample le 0 or v_sample le -1 or t_track le 0 or t_track ge t_sample
       echo "ramp_failed run $run frame $&n"
       quit 1
     end
     let sample_times[n] = t_sample
+    let track_times[n] = t_track
     let sample_levels[n] = v_sample
     let n = n + 1
   end
@@ -230,6 +235,8 @@ foreach run 0 1 2 3
       let t_us = 1e6*(sample_times[n] - t_release)
       let level_now = sample_levels[n]
       echo "ramp_point $name frame $&n t_us $&t_us v $&level_now"
+      let track_us = 1e6*(track_times[n] - t_release)
+      echo "ramp_track $name frame $&n start_us $&track_us"
       if $run = 3
         let leak_uv = 1e6*(sample_levels[n] - phase_a_levels[n])
         echo "ramp_leak a_vin0 frame $&n t_us $&t_us leak_uv $&leak_uv"

@@ -2,10 +2,12 @@
 """Self-test: the model converts its ramp with shift_en toggled at every reset, and the estimator reads the histograms.
 
 The ramp, the track loss, the array, the comparator and VCM come from this corner's block
-runs. The figure is the largest |estimated INL - the model's own INL| over transitions 1 to 1023.
+runs. The figure is the largest |estimated INL - the model's own INL| over transitions 1 to 1023,
+with the model's noise and, on the same ramps and seed, without it.
 """
 
 import argparse
+import concurrent.futures
 import math
 import os
 import sys
@@ -27,11 +29,17 @@ NOISE_SEED = 5
 CASES = {
     "nominal": {},
     "shift_10_05": {"shift_scale": 1.005},
+    "shift_9_95": {"shift_scale": 0.995},
     "offset_plus_3sigma": {"offset_sigmas": 3.0},
     "offset_minus_3sigma": {"offset_sigmas": -3.0},
     "shift_drift_0_2": {"shift_drift": 0.2},
 }
 OFFSET_SIGMA = 1.0e-3
+PHASE_BINS = 20
+# bins 18 and 19 hold releases 100 to 0 ns before a sampling instant
+NEAR_BINS = 2
+FIGURES = ("true_inl_lsb", "inl_err_lsb", "quiet_err_lsb", "shape_rms_lsb", "shape_bin_lsb",
+           "shape_near_lsb", "shift_lsb", "array_shift_lsb", "lift", "model_lift")
 
 
 def ramp_cycle(values, vref):
@@ -70,8 +78,64 @@ def inl_error(true_inl, estimate_inl):
     return float(difference.max()), int(numpy.argmax(difference)) + 1
 
 
+def model_lift(values):
+    """The restore's weight a: charge of one unit's departure over the ramp node's capacitance."""
+    sampled = [group for group in values["weight"] if group != "shift"]
+    tracked = sum(values["weight"][group] for group in sampled)
+    plate = values["top_fixed"] + values["weight"]["shift"]
+    lifted = sum(values["fixed"][group] for group in sampled) + tracked * plate / (tracked + plate)
+    return lifted / (values["ramp_cap"] + tracked + sum(values["fixed"][group] for group in sampled))
+
+
+def array_shift(values):
+    """The shift group's weight in units of the sampled array, the array's own shift in LSB."""
+    sampled = [group for group in values["weight"] if group != "shift"]
+    return values["weight"]["shift"] * 1032 / sum(values["weight"][group] for group in sampled)
+
+
+def samples(text, transitions):
+    """Time since release in conversion periods, level in LSB of the unshifted codes and run of
+    every live sample below full scale, from the +samples lines of a self-test run."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "selftest_sample":
+            continue
+        try:
+            if len(words) != 7 or words[1::2] != ["shift", "since_ns", "level_v"]:
+                raise ValueError
+            run, since, level = int(words[2]), float(words[4]), float(words[6])
+        except ValueError:
+            raise model.ModelError("garbled line: %r" % line) from None
+        if run not in (0, 1) or not (math.isfinite(since) and math.isfinite(level)):
+            raise model.ModelError("garbled line: %r" % line)
+        rows.append((run, since, level))
+    if not rows:
+        raise model.ModelError("the self-test run printed no samples")
+    run, since, level = numpy.array(rows).T
+    lsb = (transitions[-1] - transitions[1]) / (model.TOP - 1)
+    codes = (level - transitions[1]) / lsb + 1
+    live = (since >= 0) & (codes < model.TOP)
+    return since[live] * 1.0e-9 / CONVERSION, codes[live], run[live].astype(int)
+
+
+def shape_figures(result, since, levels, runs):
+    """rms of the samples' misfit to the estimator's shapes, its largest mean over 20 bins of
+    release phase, and the largest of those bins for releases less than 100 ns before a
+    sampling instant."""
+    misfit = estimator.sample_misfit(result, since, levels, runs)
+    phase = numpy.floor((-since % 1) * PHASE_BINS).astype(int) % PHASE_BINS
+    if len(set(phase)) < PHASE_BINS:
+        raise model.ModelError("the samples leave bins of release phase empty")
+    means = numpy.array([misfit[phase == n].mean() for n in range(PHASE_BINS)])
+    near = means[PHASE_BINS - NEAR_BINS:]
+    return (float(numpy.sqrt(numpy.mean(misfit ** 2))), float(numpy.abs(means).max()),
+            float(numpy.abs(near).max()))
+
+
 def run_case(values, cases, workdir, root, vref, drift):
-    """Estimator error of one case: the model's true INL, both runs, and the estimate."""
+    """Estimator error of one case with the model's noise and without: the model's true INL,
+    both self-test runs side by side, and the estimates."""
     name = "_".join(cases)
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
@@ -79,25 +143,39 @@ def run_case(values, cases, workdir, root, vref, drift):
     path = os.path.join(folder, "model.params")
     params.write_params(path, changed)
     ramps, p = ramp_cycle(changed, vref)
-    levels = model.transitions(model.run(path, "transitions", folder, ["+quiet"], root=root))
+    cycle = ["+ramps=%d" % ramps, "+p=%d" % p, "+drift=%g" % drift, "+seed=%d" % NOISE_SEED]
+    runs = [(path, "transitions", folder, ["+quiet"]),
+            (path, "selftest", folder, cycle, "model_selftest"),
+            (path, "selftest", folder, cycle + ["+quiet", "+samples"], "model_selftest_quiet")]
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        texts = list(pool.map(lambda run: model.run(*run, root=root), runs))
+    levels = model.transitions(texts[0])
     _, true_inl = model.linearity(levels)
-    text = model.run(path, "selftest", folder,
-                     ["+ramps=%d" % ramps, "+p=%d" % p, "+drift=%g" % drift, "+seed=%d" % NOISE_SEED],
-                     root=root)
-    counted, off, on = model.histograms(text)
-    if counted != ramps:
-        raise model.ModelError("the self-test ran %d ramps, asked %d" % (counted, ramps))
-    print("selftest_cycle %s ramps %d p %d period_us %.6f samples_per_code %.4g" % (
-        name, ramps, p, 23 + p / ramps, (off[1:1023].sum() + on[1:1023].sum()) / 2 / 1022))
-    result = estimator.estimate(off, on, ramps)
-    error, code = inl_error(true_inl, result.inl)
-    with open(os.path.join(folder, "selftest_inl.txt"), "w") as handle:
-        handle.write("# code true_inl_lsb estimated_inl_lsb per_code_inl_lsb\n")
-        for k in range(1, 1024):
-            handle.write("%d %.5f %.5f %.5f\n" % (k, true_inl[k], result.inl[k], result.per_code_inl[k]))
-    print("selftest_worst %s code %d true_inl %.4f estimate %.4f shift %.5f" % (
-        name, code, true_inl[code], result.inl[code], result.shift))
-    return error, numpy.nanmax(numpy.abs(true_inl))
+
+    figures = {}
+    for label, text in (("", texts[1]), ("quiet_", texts[2])):
+        counted, off, on = model.histograms(text)
+        if counted != ramps:
+            raise model.ModelError("the self-test ran %d ramps, asked %d" % (counted, ramps))
+        result = estimator.estimate(off, on, ramps)
+        error, code = inl_error(true_inl, result.inl)
+        figures["quiet_err_lsb" if label else "inl_err_lsb"] = error
+        print("selftest_worst %s%s code %d true_inl %.4f estimate %.4f" % (
+            label, name, code, true_inl[code], result.inl[code]))
+        if label == "":
+            print("selftest_cycle %s ramps %d p %d period_us %.6f samples_per_code %.4g" % (
+                name, ramps, p, 23 + p / ramps, (off[1:1023].sum() + on[1:1023].sum()) / 2 / 1022))
+            with open(os.path.join(folder, "selftest_inl.txt"), "w") as handle:
+                handle.write("# code true_inl_lsb estimated_inl_lsb per_code_inl_lsb\n")
+                for k in range(1, 1024):
+                    handle.write("%d %.5f %.5f %.5f\n" % (k, true_inl[k], result.inl[k], result.per_code_inl[k]))
+            figures.update(shift_lsb=result.shift, lift=result.lift)
+        else:
+            figures["shape_rms_lsb"], figures["shape_bin_lsb"], figures["shape_near_lsb"] = shape_figures(
+                result, *samples(text, levels))
+    figures.update(true_inl_lsb=numpy.nanmax(numpy.abs(true_inl)), array_shift_lsb=array_shift(changed),
+                   model_lift=model_lift(changed))
+    return figures
 
 
 def main(argv):
@@ -126,15 +204,15 @@ def main(argv):
     for case in cases:
         name = "_".join(case)
         try:
-            error, true_max = run_case(values, case, workdir, root, vref, args.drift)
+            figures = run_case(values, case, workdir, root, vref, args.drift)
         except (OSError, ValueError, model.ModelError, params.ParamError) as refusal:
             print("selftest_case %s failed: %s" % (name, refusal))
             print("selftest: %s: %s" % (name, refusal), file=sys.stderr)
             failed += 1
             continue
         prefix = "" if cases == [("nominal",)] else name + "_"
-        print("%strue_inl_lsb = %.4g" % (prefix, true_max))
-        print("%sinl_err_lsb = %.4g" % (prefix, error))
+        for key in FIGURES:
+            print("%s%s = %.4g" % (prefix, key, figures[key]))
     return 1 if failed == len(cases) else 0
 
 

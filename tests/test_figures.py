@@ -127,13 +127,55 @@ def test_convert_refuses_a_failed_measure():
         figures.convert_figures(convert_log(GOOD_CODES) + "\nconvert_failed frame 4 valid", VREF_UV)
 
 
+def model_log(codes, done=True):
+    lines = ["vvp -n build/model/model.vvp +mode=dc"]
+    for vin, pair in zip(INPUTS_UV, codes):
+        for code in pair:
+            lines.append("model_point vin_uv %d code %d" % (vin, code))
+    if done:
+        lines.append("model_done decisions 80")
+    return "\n".join(lines)
+
+
 def test_convert_table():
-    table = figures.convert_table(convert_log([(44, 43), (353, 353), (662, 662), (972, 971)]))
-    rows = [line.split() for line in table.splitlines()[1:]]
-    assert rows[0] == ["40000", "44", "43", "43"]
-    assert rows[3] == ["760000", "972", "971", "972"]
+    table = figures.convert_table(convert_log([(44, 43), (353, 353), (662, 662), (972, 971)]),
+                                  model_log([(43, 42), (353, 354), (662, 662), (970, 972)]))
+    rows = [line.split() for line in table.splitlines()]
+    assert rows[0] == ["vin", "(uV)", "transistor", "model", "designed"]
+    assert rows[1] == ["40000", "44", "43", "43", "42", "43"]
+    assert rows[4] == ["760000", "972", "971", "970", "972", "972"]
+
+
+@pytest.mark.parametrize("transistor, model", [
+    ("convert_reference vref_uv 800000", model_log(GOOD_CODES)),
+    ("convert_point vin_uv 40000 code 43", model_log(GOOD_CODES)),
+    (convert_log(GOOD_CODES), ""),
+    (convert_log(GOOD_CODES), model_log([])),
+    (convert_log(GOOD_CODES), model_log(GOOD_CODES, done=False)),
+    (convert_log(GOOD_CODES), model_log(GOOD_CODES[:3])),
+    (convert_log(GOOD_CODES), model_log([(43, 43), (353,), (662, 662), (972, 972)])),
+    (convert_log(GOOD_CODES), model_log(GOOD_CODES).replace("code 353", "code x", 1)),
+    (convert_log(GOOD_CODES), model_log(GOOD_CODES).replace("code 972", "code 1024", 1)),
+    (convert_log(GOOD_CODES), model_log(GOOD_CODES).replace("vin_uv 280000", "vin_uv 280001")),
+    (convert_log(GOOD_CODES), model_log(GOOD_CODES).replace("model_point vin_uv 40000 code", "model_point vin_uv 40000", 1)),
+])
+def test_convert_table_refuses_missing_or_garbled(transistor, model):
     with pytest.raises(figures.FigureError):
-        figures.convert_table("convert_point vin_uv 40000 code 43")
+        figures.convert_table(transistor, model)
+
+
+def test_table_command(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "figures.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    (tmp_path / "run.log").write_text(convert_log(GOOD_CODES))
+    run = subprocess.run([sys.executable, script, "table"], env=env, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "model_dc.log" in run.stderr
+    (tmp_path / "model_dc.log").write_text(model_log(GOOD_CODES))
+    run = subprocess.run([sys.executable, script, "table"], env=env, capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "760000  972 972      972 972      972" in run.stdout
+    assert "abs_err_lsb = 0" in run.stdout
 
 
 def test_shift_known_answer():
@@ -185,7 +227,7 @@ RAMP_LSB = 0.8 / 1032
 
 
 def ramp_log(shift=None, curve=0.0, starts=None, tops=None, vin=None, release=None, leak_uv=None, frames=24,
-             clamp_ua=6.2e-05):
+             clamp_ua=6.2e-05, loss=0.0, loss_step=0.0):
     shift = shift or {}
     starts = starts or {}
     tops = tops or {}
@@ -198,10 +240,17 @@ def ramp_log(shift=None, curve=0.0, starts=None, tops=None, vin=None, release=No
         lines.append("ramp_run %s vin %g release_us %g v_50ns %.6g v_150ns %.6g top %.6g"
                      % (name, vin[name], release[name], start + RAMP_SLOPE * 0.05, start + RAMP_SLOPE * 0.15,
                         tops.get(name, 0.97)))
+        lost = 0.0
+        tracks = 0
         for frame in range(1, frames + 1):
             t_us = frame + 0.21875 - release[name]
-            v = RAMP_SLOPE * t_us + curve * t_us ** 2 + shift.get((name, frame), 0.0) if t_us > 0 else 0.0001
+            if frame > release[name]:
+                lost += loss + loss_step * tracks
+                tracks += 1
+            v = RAMP_SLOPE * t_us + curve * t_us ** 2 - lost + shift.get((name, frame), 0.0)
+            v = v if t_us > 0 else 0.0001
             lines.append("ramp_point %s frame %d t_us %.6g v %.6g" % (name, frame, t_us, v))
+            lines.append("ramp_track %s frame %d start_us %.6g" % (name, frame, frame - release[name]))
             if name == "a_vin0":
                 lines.append("ramp_leak a_vin0 frame %d t_us %.6g leak_uv %.6g" % (frame, t_us, leak_uv.get(frame, 0.0)))
     return "\n".join(lines)
@@ -267,9 +316,47 @@ def test_ramp_vin_leak_on_the_ramp_only():
     assert result["vin_leak_lsb"] == pytest.approx(0.1, abs=1e-4)
 
 
+def test_ramp_phase_split_known_answer():
+    result = figures.ramp_figures(ramp_log(loss=0.0006, curve=-0.0005), 0.8)
+    assert result["phase_stair_lsb"] == pytest.approx(0.0003 / RAMP_LSB, abs=0.003)
+    assert result["phase_rest_lsb"] == pytest.approx(0.25 * 0.0005 / RAMP_LSB, abs=0.003)
+    assert result["phase_diff_lsb"] == pytest.approx(0.548, abs=0.003)
+    gain = figures.ramp_figures(ramp_log(loss=-0.0006), 0.8)
+    assert gain["phase_stair_lsb"] == pytest.approx(-0.387, abs=0.003)
+    assert gain["phase_rest_lsb"] < 0.005
+
+
+def test_ramp_phase_split_in_both_orders():
+    for first, second in (("a", "b"), ("b", "a")):
+        release = {first: 3.32, second: 3.82, "a_vin0": RAMP_RELEASE["a"] if first == "a" else 3.82}
+        result = figures.ramp_figures(ramp_log(loss=0.0006, curve=-0.0005, release=release), 0.8)
+        assert result["phase_stair_lsb"] == pytest.approx(0.387, abs=0.003)
+        assert result["phase_rest_lsb"] == pytest.approx(0.161, abs=0.003)
+
+
+def test_ramp_phase_split_loss_along_the_ramp():
+    # 0.7 mV at the first track, 0.4 mV at the sixteenth; the first chord holds half the second track's
+    result = figures.ramp_figures(ramp_log(loss=0.0007, loss_step=-0.00002), 0.8)
+    assert result["phase_stair_lsb"] == pytest.approx(0.5 * 0.00068 / RAMP_LSB, abs=0.01)
+    assert result["phase_rest_lsb"] < 0.01
+
+
+def test_ramp_phase_rest_worst_in_both_orders():
+    for shift in ({("a", 10): 0.0003, ("b", 15): -0.0001}, {("a", 10): -0.0001, ("b", 15): 0.0003}):
+        result = figures.ramp_figures(ramp_log(loss=0.0006, shift=shift), 0.8)
+        assert result["phase_rest_lsb"] == pytest.approx(0.0003 / RAMP_LSB, abs=0.05)
+        assert result["phase_stair_lsb"] == pytest.approx(0.387, abs=0.06)
+
+
 @pytest.mark.parametrize("text", [
     "",
     "\n".join(line for line in ramp_log().splitlines() if not line.startswith("ramp_run b")),
+    "\n".join(line for line in ramp_log().splitlines() if not line.startswith("ramp_track b")),
+    "\n".join(line for line in ramp_log().splitlines() if not line.startswith("ramp_track a frame 7 ")),
+    ramp_log().replace("ramp_track a frame 9 start_us", "ramp_track a frame 9 start_us x", 1),
+    ramp_log().replace("ramp_track b frame 9 start_us 5.18", "ramp_track b frame 9 start_us 6", 1),
+    ramp_log().replace("ramp_track b frame 9 start_us 5.18", "ramp_track b frame 9 start_us nan", 1),
+    ramp_log().replace("ramp_track b frame 9 start_us", "ramp_track b frame 9 start", 1),
     "\n".join(line for line in ramp_log().splitlines() if not line.startswith("ramp_point b")),
     "\n".join(line for line in ramp_log().splitlines() if not line.startswith("ramp_leak")),
     ramp_log() + "\nramp_failed run 2 frame 7",
@@ -303,3 +390,7 @@ def test_ramp_command(tmp_path):
     run = subprocess.run([sys.executable, script, "ramp"], env=env, capture_output=True, text=True)
     assert run.returncode == 0
     assert "phase_diff_lsb = 0.258" in run.stdout
+    (tmp_path / "run.log").write_text(ramp_log(loss=0.0006))
+    run = subprocess.run([sys.executable, script, "ramp"], env=env, capture_output=True, text=True)
+    assert "phase_stair_lsb = 0.38" in run.stdout
+    assert "phase_rest_lsb = 0.00" in run.stdout
