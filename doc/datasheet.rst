@@ -16,7 +16,7 @@ Design
 
 The array holds 1023 binary units (bits 9 to 0), one termination unit, 8 offset units and 10 shift units of 2 x 2 um cap_cmim, with a ring of dummies. While tracking, the binary, termination and offset units have their bottom plates on the sampler's inner node and the top plate sits on VCM. The sampling instant is the opening of the top-plate switch. In conversion the termination unit goes to ground, the offset units to VREF, the shift units to VREF when shift_en was high at the start of the track, and the SAR sets the binary units.
 
-After the last decision the array is restored with the top plate still open: the shift units return to ground and the binary units take max(min(D + 10 shift_en, 1023), 10), with the offset units on VREF. After a conversion whose sample was taken while the ramp was held in reset, the binary and offset units go to ground instead, so the first track after a release starts from the ramp's rest level. Both self-test runs then start every track from the same state, and each sample draws only the charge of the input's step from the ramp. Every bottom-plate net's capacitance to fixed nodes gives the ramp a charge that follows its restored level, so the nets are trimmed with cap_cmim to vss to one ratio to their weights: 1.34 fF a unit at tt, the top plate's share included. The small groups' buses are short and run between the large groups' buses, whose coupling costs nothing because both are driven in the hold and join at the track, and the shift net's line and bus lie beside bit 9's alone.
+After the last decision the array is restored with the top plate still open: the shift units return to ground and the binary units take max(min(D + 10 shift_en, 1023), 10), with the offset units on VREF. After a conversion whose sample was taken while the ramp was held in reset, the binary and offset units go to ground instead, so the first track after a release starts from the ramp's rest level. That flag is ramp_rst itself, sampled at the sampling instant and resolved one clock cycle later. A release within the flop's aperture leaves the ramp within microvolts of its rest, so either value restores correctly. Both self-test runs then start every track from the same state, and each sample draws only the charge of the input's step from the ramp. Every bottom-plate net's capacitance to fixed nodes gives the ramp a charge that follows its restored level, so the nets are trimmed with cap_cmim to vss to one ratio to their weights: 1.34 fF a unit at tt, the top plate's share included. The small groups' buses are short and run between the large groups' buses, whose coupling costs nothing because both are driven in the hold and join at the track, and the shift net's line and bus lie beside bit 9's alone.
 
 The comparator's second input is a reference plate of about 2.2 pF sampled from VCM by a switch opened on the same edge as the top-plate switch, so an error of VCM at the sampling instant reaches both inputs.
 
@@ -123,7 +123,7 @@ Self-test procedure
 
    Each file holds one line `code count` for every code 0 to 1023. The command prints the shift, the largest |INL| and |DNL| from the ramp fit and from the per-code method, the samples per code, the fit's residual and the staircase found, and then INL and DNL of every code. It refuses empty, truncated or mismatched histograms, and histograms that do not fit one ramp shifted by a constant (more than 1 LSB rms left over).
 
-The estimator fits the sampled ramp in time as a fourth-order polynomial, a staircase of one step per conversion, whose phase it searches and whose step is linear in the ramp's level, four harmonics of the conversion period, each with an amplitude linear in the level, and the floor's lift of the second track after a release as one known shape. The histograms give the time axis: with q ramps at evenly spread phases, the count of samples below a transition divided by q is the time at which the ramp crosses it. The shifted run crosses every transition a constant alpha higher, which fixes the fit, and transitions 1 and 1023 set the endpoint line.
+The estimator fits the sampled ramp in time as a polynomial of degree 6, a staircase of one step per conversion, whose phase it searches and whose step is linear in the ramp's level, four harmonics of the conversion period, each with an amplitude linear in the level, and the restore's memory as one shape of known form with a fitted weight. Each restore leaves the array's departure from the sampled level in every later sample of the ramp: the first live sample's departure is taken exactly, and holds the floor's lift of up to 18 units, and each later one by its mean, half a unit and, in the shifted run, the amount by which the fitted shift exceeds the 10 units that run restores. The release and the ramp's rest level come from the lower run's first crossings, and the release is searched over 0.15 of a period. The histograms give the time axis: with q ramps at evenly spread phases, the count of samples below a transition divided by q is the time at which the ramp crosses it. The shifted run crosses every transition a constant alpha higher, which fixes the fit, and transitions 1 and 1023 set the endpoint line.
 
 Changes from the tester version of the method
 ---------------------------------------------
@@ -145,15 +145,15 @@ The method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (se
      - missing phases form bands of samples that differ between the histograms
    * - the array is restored to the sampled code after each conversion, with a floor of 10 units in both runs
      - the ramp then gives both runs the same charge at every track
-   * - the estimator fits the ramp in time with a per-track staircase and four harmonics of the conversion period, and the paper's per-code average is printed beside it
-     - each track takes a small charge from the ramp at a fixed phase, and the ramp charges 20 pF in the hold but 20 pF and the array while it tracks
+   * - the estimator fits the ramp in time with a per-track staircase, four harmonics of the conversion period and the restore's memory, and the paper's per-code average is printed beside it
+     - each track takes a small charge from the ramp at a fixed phase, the ramp charges 20 pF in the hold but 20 pF and the array while it tracks, and each restore leaves a small part of its departure from the sample in the ramp
    * - the bottom-plate nets are trimmed to one ratio to their weights
      - each net's charge at a track follows its restored level, and only a load in proportion to the weights leaves the sampled ramp smooth
 
 Results
 -------
 
-The figures come from the `signoff run` of `make test` on a clean clone of commit bb3e4db on 2026-12-23 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
+The figures come from the `signoff run` of `make test` on a clean clone of commit 5356906 on 2026-12-23 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +168,7 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - schematic, extracted array
    * - inner inputs against the line through the outer two
      - 2 LSB
-     - 1.0 LSB at ss_cold and ff_hot, 0.83 at tt
+     - 1.0 LSB at ss_cold, 0.83 at ff_hot and tt
      - schematic, extracted array
    * - comparator decision time at 0.4 mV, ss_cold
      - 5 ns
@@ -184,15 +184,19 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - model, extracted array
    * - shift spread over 10 to 90 % of full scale
      - 0.2 LSB
-     - 0.0007 LSB at ff_hot; mean 10.01 to 10.03 LSB
+     - 0.0009 LSB at ff_hot; mean 10.01 to 10.03 LSB
      - schematic, extracted array
    * - estimated INL against the model's, 32 samples per code
      - 0.5 LSB (stretch 0.3)
-     - not met: 0.88 LSB at ff_hot, 0.75 at tt, 0.42 at ss_cold
+     - 0.414 LSB at ff_hot, 0.297 at ss_cold, 0.256 at tt
+     - model
+   * - the same with the comparator's and the plates' noise off
+     - 0.25 LSB
+     - not met: 0.348 LSB at tt, 0.276 at ss_cold, 0.230 at ff_hot
      - model
    * - supply current at 1 MS/s, ramp off, tt
      - 250 uA
-     - 91.7 uA
+     - 91.8 uA
      - schematic, logic as standard cells
    * - model codes against transistor codes
      - 1 LSB
@@ -208,7 +212,7 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - RTL and gate netlist in Icarus
    * - route violations, worst slack with 5 % derate
      - 0, 0 ns
-     - 0, +0.195 ns
+     - 0, +0.196 ns
      - OpenROAD, routed and extracted
    * - DAC settling 31 ns after the MSB, bit-5 and bit-4 steps, ss_cold
      - 0.25 LSB
@@ -220,10 +224,10 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - schematic
    * - largest voltage on an oxide or across a channel, ff and 1.32 V
      - 1.65 V
-     - not met: 1.664 V at 0 C, 1.658 V at 105 C
+     - 1.616 V at 0 C, 1.580 V at 105 C
      - schematic, extracted array
 
-The self-test meets its row at ss_cold only. The bottom-plate nets are trimmed to one ratio to their weights at tt, but the cap_cmim trim follows the capacitor corner while the wiring and junctions do not, so the nets depart from one ratio by about 3 fF at ss_cold and ff_hot in the model, and at tt the estimate carries a smooth error of about 0.6 LSB over codes 250 to 550. The item stands in signoff/pending with its three attempts.
+The self-test meets its row at every corner. With the comparator's and the plates' noise off the error is larger at tt than with it, so the noise is not what sets it: the estimator fits the restore's memory at a weight of 0.017 to 0.031 against the model's 0.047 to 0.052, because each later departure holds its sample's quantisation residue, which a crossing in the histogram averages. That quiet figure misses its 0.25 LSB at tt and ss_cold and stands in signoff/pending with its attempts. The model cases of a shift of 9.95 or 10.05 LSB and of 3 mV of comparator offset still miss 0.5 LSB at some corners (README, model cases).
 
 Plots
 -----

@@ -124,3 +124,57 @@ Top plate's parasitic over its budget
 
 Model's weights blind to the drivers
    The parameter runs first took each group's weight from ac probes that hold every bottom-plate net, so a driver wired to the wrong net, or short of its level, left the model unchanged. A slip that crossed the drivers of bits 5 and 6 moved the transistor codes by 32 LSB and the model's by nothing. The weights are now the charge that each level bit moves through its own driver: every net's swing under that bit times the net's capacitance to the top plate. A first version read the top plate's step with the plate floating, and the comparator's input capacitance, which changes with the top plate's level, gave bit 4 a weight 3.7 % low. A second read the nets' swings 20 ns after each step, when the drivers of bits 5 and 4 had reached only 97.5 % and 96 % of VREF. The swings are now read 100 ns after each step, and the weights agree with the probes' within 0.1 %. The DAC's settling in the 31 ns of a conversion step is not measured by any bench.
+
+Ramp phase figure holds the tracks' staircase (open)
+   A sample has one lossy track more or fewer than the chord through the other phase's neighbours, depending on whether its release fell before its track's start, so ramp.phase_diff_lsb holds half the loss of one track, which the estimator fits. The ramp deck now prints each track's start. The post script counts the tracks each sample has had since its release and fits the loss of a track to the differences from the chords, with a constant for the ramp's curvature and the loss allowed to change linearly along the ramp, as the estimator's staircase does. It prints the largest part of the staircase as ramp.phase_stair_lsb and the largest difference left without it as ramp.phase_rest_lsb. At tt (signoff sim, 2026-12-23, schematic blocks with the extracted array) the figure of 0.466 LSB holds 0.447 LSB of staircase, and 0.070 LSB is left. The loss of a track falls from 0.89 LSB after the release (about 18 fC at the 26.5 pF of ramp and array, beside the 17.1 fC of the track group at 0.05 V) to 0.55 LSB near full scale. With one loss for every track the same samples split into 0.36 and 0.15 LSB, so most of that rest is the loss's change along the ramp. A loss that follows the ramp's level alone would leave the two phases half of the first track's loss apart all along the ramp, so the fall points to a loss that changes with the track's number since the release. Nothing in the circuit is changed against the staircase, and the row stays in signoff/pending.
+
+Reset flag taken from the synchronised ramp_clk
+   sar_ctrl took the flag of a sample in reset at c3 from the synchronised ramp_clk, so a live sample taken up to about 94 ns after a release was flagged, and its restore grounded the array under a ramp that had already left its rest. Those ramps dipped, and just past the window the floor lifted them, a shape that the estimator could not follow. The flag is now ramp_rst itself, sampled at the sampling instant into a flop of its own and resolved by a second flop one cycle later, ten cycles before the restore. A release inside the first flop's aperture leaves the ramp within microvolts of its rest, so either value restores correctly, and the logic bench accepts either within 0.5 ns. The bench releases the ramp 100, 60, 40, 20 and 2 ns before a sampling instant, at it, and 2 and 20 ns after it, each with shift_en low and high. On the model with its noise off (parameters of the tt run, 2026-12-23) the estimator's error fell from 0.68 to 0.48 LSB.
+
+Model bench's self-test phases drifted
+   The selftest bench built each ramp period from the one before, rounded to 1 ps, so the release phases drifted over the run, and the histograms took in samples of partial ramps at both ends. The fitted shift read 10.22 LSB against the array's 10.02 with an ideal restore and noise off, and that run's error was 0.22 LSB. The periods now start at whole multiples of the exact period, and each histogram holds the samples of exactly q ramps, counted by their shift_en group. The same run then read 10.03 LSB and 0.11 LSB (model, tt, noise off, 2026-12-23).
+
+Estimator's shapes for the restore's memory
+   Each restore leaves its departure from the sampled state in every later sample of the ramp with the weight a, about 0.049 on the model. The estimator first fitted a lift of the later samples as one free shape and a drift of the shifted run as another, and read a at 0 to 0.04. It now takes the first live sample's departure exactly from the lower run's first crossings, which holds the floor's lift, and the later departures by their mean over the release phase, half a unit and the upper run's excess shift. The excess comes from the fitted shift, which is solved so that the fit reads it back, and is never fitted freely. Each later departure taken at its own level in place of its mean gave 0.21 LSB at tt but 0.45 LSB at ss_cold, and a held at the model's value made every corner worse, because a crossing in the histogram averages over residues that change within a code. The estimator fits a at 0.02 to 0.03 where a fit of the same shapes to the model's samples in time gives 0.041 at tt, and the quantisation residue left in the samples costs about 0.14 LSB (model, noise off, 2026-12-23).
+
+Smooth part of degree 6
+   With the restore's shapes in place, the smooth part of degree 4 left a bump over the middle codes: 0.21 LSB at tt and 0.45 LSB at ss_cold with noise off, against 0.18 and 0.34 LSB at degree 6 (model, 2026-12-23). Degree 6 is kept. Its price is paid in the estimator's own tests: the linear ramp's exact case reads 0.062 LSB against its 0.05, and the plain ramp's exact and noisy cases 0.167 against 0.1 and 0.41 against 0.35. Those cases stay in as listed misses.
+
+Self-test attempts 4 to 6
+   selftest_error stood at 0.75 LSB at tt, 0.42 at ss_cold and 0.88 at ff_hot after attempt 3. Each later attempt was tried on the model first, with its parameters from the block runs of each corner and one seed, and the table gives the estimator's error with the comparator's and the plates' noise off (quiet) and on (noisy). The quiet figures of attempts 4 and 5 come from model runs on 2026-12-23 before the selftest bench printed the quiet error. The noisy figures of attempt 5 were taken afterwards by that estimator, rebuilt, on the histograms of attempt 6's selftest bench runs, whose quiet histograms give its quiet figures again to the third decimal. The noisy figures of attempt 4 were not taken.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt (2026-12-23)
+        - tt quiet, noisy
+        - ss_cold quiet, noisy
+        - ff_hot quiet, noisy
+      * - reset flag alone
+        - 0.48, not taken
+        - 0.62, not taken
+        - 0.40, not taken
+      * - 4: flag, model bench's phases, the fitted lift and the shifted run's drift a e a track, degree 4
+        - 0.33, not taken
+        - 0.42, not taken
+        - 0.28, not taken
+      * - 5: each departure at its own level, degree 4
+        - 0.214, 0.379
+        - 0.449, 0.390
+        - 0.276, 0.559
+      * - 5 with degree 6
+        - 0.179, 0.345
+        - 0.342, 0.316
+        - 0.246, 0.499
+      * - 6: first departure exact, later ones by their mean, degree 6
+        - 0.258, 0.347
+        - 0.326, 0.314
+        - 0.249, 0.397
+
+   Attempt 6 is built, and its figures in the table come from the selftest bench (sim, commit 59e08a4, 2026-12-23, schematic blocks with the extracted array). With the sampler's stress fix and the release search held within 0.15 of a period of its guess, the CI run of 5356906 gives 0.256, 0.297 and 0.414 LSB with noise at tt, ss_cold and ff_hot, so selftest_error is met at every corner, and 0.348, 0.276 and 0.230 LSB with noise off, so quiet_error misses at tt and ss_cold. What is left with noise off is a spread of about 0.2 LSB from code to code and a bump of about 0.1 LSB over a few hundred codes. The fitted weight of the restore's memory reads 0.014 to 0.031 against the model's 0.047 to 0.052, while the same shapes fitted to the model's samples in time give 0.041 at tt and 0.044 at ss_cold. The shapes themselves fit the samples to 0.08 to 0.09 LSB rms, so the loss lies in what a histogram can tell of them: each later departure holds its sample's quantisation residue, which changes within a code and which a crossing averages.
+
+Comparator noise over its 120 uV budget (open)
+   With the 3 um output caps that cleared the preamp's memory at ss_cold, the preamp's input-referred noise (the parameter runs' estimate from .noise) was 135 uV at tt, 121 uV at ss_cold and 175 uV at ff_hot. Behind resistor loads the integrated noise at a given bandwidth falls only with the pair's gm, and the bandwidth could not shrink without bringing the memory back, so the current was raised. The tail is now fourteen copies of a PMOS diode that carries a single copy of the 5 uA nbias diode, 70 uA in place of 40 uA, and the pair is 128u/0.3u, deeper in weak inversion. Loads of 12.5 kOhm hold the output common mode at 0.47 V. The output caps are 2.4 um, and a PMOS with drain and source joined from each input to the opposite output cancels most of the pair's gate-drain charge, so the preamp's bandwidth stays at 72 MHz at ss_cold. The preamp gain rose from 7.8, 8.5 and 6.3 to 9.4, 10.5 and 7.2 at tt, ss_cold and ff_hot, and the noise fell to 83, 74 and 109 uV (signoff sim, schematic blocks, 2026-12-23). The decision takes 2.74 ns at ss_cold and 0 C, and 2.76 ns right after 13 mV the other way, the offset's sigma at ff_hot is 0.70 mV over the five fixed-seed samples, and the converter draws 110.4 uA at tt, 18.7 uA more than in the CI run of commit bb3e4db. The convert bench at ss_cold gives at most 2 LSB of error and 1 LSB of inner error over the nominal run and five samples, and no decisions overlap. The DAC settling at ss_cold then read 0.282 LSB in place of 0.066 (CI run of commit fd8e2e1, 2026-12-23), over its 0.25, at the steps after bits 5 and 4 are decided: the wider pair and its tail node now follow the top plate's large steps and give their charge back within the 31 ns. Without the two cancelling devices the settling bench gave 0.182 LSB (sim, ss_cold, 2026-12-23). The change was taken out, the comparator is back at 40 uA, and the noise stays in signoff/pending with this fourth attempt recorded.
+
+Sampler devices over 1.65 V as a track opens
+   With the ramp's peak clamped, the stress bench at ff_hot gave 1.658 V at 105 C and 1.664 V at 0 C, both in the first half nanosecond of a track. The termination unit's plate switch Mswbt, 0.15 um like the small groups' switches, could not pull vbt up from its restored ground as fast as vs rose towards the ramp at its clamp, so the boosted gate stood 1.66 V above vbt. The bootstrap capacitor's bottom plate bb floats between its pull-down letting go and Ms closing, and while Mp charges the gate from the top plate it dips about 0.36 V below ground. The transmission gate of Mx and Mi carries that dip to x, so the pull-ups Mxp[1] and Mxp[0] saw VDD plus 0.34 V from drain to source (1.664 V and 1.653 V). Mswbt is now 0.3 um in two fingers, whose shared drain keeps vbt's junction near that of 0.15 um. Mp[1] is 0.5 um, which slows the input switches' gate by 30 to 60 ps and cuts bb[1]'s dip to 0.31 V. Mx[0] and Mi[0] are weak (0.15 um by 0.26 um), so x[0] follows bb[0] only to -0.29 V; with the other two changes alone Mxp[0] still saw 1.654 V at 0 C. The stress bench now gives 1.616 V at 0 C (Mi[0], gate to source, with the ramp at its clamp) and 1.580 V at 105 C (the shift driver's PMOS, gate to drain) (signoff sim, schematic blocks with the extracted array, 2026-12-23). The wider Mswbt adds 0.2 fF to the termination net in the track_charge bench and 0.07 fF in the model's ac probes, so at tt track_pattern goes from 11.15 to 11.19 fF and the model's own figure from 0.65 to 0.72 fF. The ramp bench at tt is otherwise unchanged, with ramp_phase at 0.463 LSB against 0.466 LSB. The convert bench gives 1 LSB of abs_err and model_diff at tt, ss_cold and ff_hot, and inner_err of 0.5, 0.5 and 1 LSB, on the nominal runs.

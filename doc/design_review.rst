@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any design work, a second reading of the plan added cases C1 to C4, a reading of the revised plan against the built circuit added findings D1 to D5, and a reading of the plan revised for the built self-test added findings E1 to E8. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Rows marked "not yet covered" have no test in the project yet and stand in signoff/pending.
+The plan was reviewed by reading and hand calculation before any design work, a second reading of the plan added cases C1 to C4, a reading of the revised plan against the built circuit added findings D1 to D5, and a reading of the plan revised for the built self-test added findings E1 to E8, and a reading of the plan revised for the restore's memory added findings F1 to F5. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Rows marked "not yet covered" have no test in the project yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +146,34 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - Gate to bulk of a conducting boosted switch reaches 2.5 V, and a clamp referred to a threshold sits higher at 0 C, where the ramp rests at its clamp with ramp_clk held low.
      - moderate
      - The stress rule holds the oxide (gate to source and drain, and gate to bulk only where no channel is formed) and drain to source, and the stress bench also runs at 0 C with ramp_clk held low.
-     - Stress bench at ff_hot at 105 C and 0 C (row stress). Not yet met: see stress in signoff/pending.
+     - Stress bench at ff_hot at 105 C and 0 C (row stress): 1.616 V at 0 C and 1.580 V at 105 C (sim, 2026-12-23).
    * - E8
      - The flag of a sample taken in reset must come from ramp_rst, which ends asynchronously.
      - moderate
-     - sar_ctrl takes the flag at the sampling instant from the synchronised ramp_clk that sets the reset, and the crossing's comment lists it as its second use.
-     - Logic bench with releases 40 and 2 ns before and 2 ns after a sampling instant: a sample taken while ramp_rst is high must carry the flag, and one taken more than 2.5 clock periods after a release must not.
+     - Replaced by the fix of F4: the flag taken from the synchronised ramp_clk marked live samples up to about 94 ns after a release as taken in reset.
+     - As F4.
+   * - F1
+     - The error budget did not add up: with an ideal restore and noise off the model gave 0.22 to 0.25 LSB, and the comparator's 135 to 175 uV of input noise cost about 0.2 LSB more.
+     - serious
+     - The project row quiet_error holds the estimator's error with the comparator's and the plates' noise off at 0.25 LSB. The comparator is to come within the plan's 120 uV.
+     - The selftest bench runs the noisy and the quiet self-test side by side at every corner and prints selftest.quiet_err_lsb (project row quiet_error, in CI). The comparator's noise is the parameter runs' estimate from .noise; see comparator_noise and quiet_error in signoff/pending.
+   * - F2
+     - A figure of the samples against one smooth function of the release phase holds the per-track loss's staircase, which the estimator fits, and ramp_phase has the same confusion.
+     - serious
+     - The samples are judged against the estimator's own shapes, fitted to the model's samples in time. ramp_phase is split into the staircase and what is left before anything is mended against it.
+     - The selftest bench prints selftest.shape_rms_lsb, shape_bin_lsb (the largest mean over 20 bins of release phase) and shape_near_lsb at every corner (no row reads them). The ramp bench prints ramp.phase_stair_lsb and ramp.phase_rest_lsb beside phase_diff_lsb (row ramp_phase, pending).
+   * - F3
+     - No restore brings the floor's lift to 0.1 LSB, because the top plate's share alone holds the restore's weight a above 0.012.
+     - serious
+     - The lift stays, as a shape that the estimator knows exactly and fits by its weight.
+     - The selftest bench prints the fitted weight (selftest.lift) beside the model's a (selftest.model_lift) at every corner. No row holds a at the plan's bound of 0.06: not yet covered.
+   * - F4
+     - The reset flag came from the synchronised ramp_clk, so live samples up to about 94 ns after a release were restored to ground, and the estimator's first-track shapes were not sar_ctrl's. The rest level was assumed at -8 codes, which 3 mV of offset moves by about 4 codes.
+     - serious
+     - sar_ctrl samples ramp_rst itself at the sampling instant into a flop of its own and resolves it one cycle later. The estimator takes the rest level from the lower run's first crossings and searches the release over 0.15 of a period.
+     - Logic bench (row logic_bench): releases 100, 60, 40, 20 and 2 ns before a sampling instant, at it, and 2 and 20 ns after it, shift_en low and high, on the RTL and the gate netlist. Model cases at 3 mV of offset each way (make selftest-cases) and the selftest bench's shape_near_lsb, the misfit of samples released less than 100 ns before a sampling instant. Estimator tests of sar_ctrl's restore rules with the rest 4 codes either way (tests/test_estimator.py), both listed misses.
+   * - F5
+     - The shifted run restores D + 10 units but its shift is 10 + e units, so it loses a e more per track than the other run, a drift that cannot be told from INL.
+     - serious
+     - The estimator subtracts the known drift, taking e from its fitted shift, which is solved so that the fit reads it back, and a from its fitted weight. It never fits the drift freely.
+     - Estimator tests with shifts of 10.05 and 9.95 units (the second a listed miss) and the 0.2 LSB drift, which must still fail. Model cases at shifts of 10.05 and 9.95 LSB and the drifting shift at every corner (make selftest-cases CORNER=...). The selftest bench prints the fitted shift (selftest.shift_lsb) beside the array's own (selftest.array_shift_lsb).

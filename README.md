@@ -26,52 +26,58 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 ## Results
 
-"CI" is the `signoff run` of `make test` on a clean clone of commit bb3e4db on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
+"CI" is the `signoff run` of `make test` on a clean clone of commit 5356906 on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
 
 | figure (row) | limit | corner | result | run | source |
 |---|---|---|---|---|---|
 | convert.abs_err_lsb (conversion_tt) | at most 4 LSB | tt | 1 LSB | CI | schematic, extracted array |
 | convert.abs_err_lsb (conversion) | at most 4 LSB | ff_hot, tt, ss_cold, 5 samples each | 3, 2, 2 LSB | CI | schematic, extracted array |
-| convert.inner_err_lsb (dc_linearity) | at most 2 LSB | ss_cold, ff_hot, tt, 5 samples each | 1.0, 1.0, 0.83 LSB | CI | schematic, extracted array |
+| convert.inner_err_lsb (dc_linearity) | at most 2 LSB | ss_cold, ff_hot, tt, 5 samples each | 1.0, 0.83, 0.83 LSB | CI | schematic, extracted array |
 | convert.model_diff_lsb (model_agreement) | at most 1 LSB | tt, ss_cold, ff_hot | 1, 1, 1 LSB | CI | model against schematic with extracted array |
 | decision.time_ns (decision_time) | at most 5 ns | ss_cold at 0 C, 105 C | 2.88 ns, 2.79 ns | CI | schematic, extracted array as load |
 | decision.memory_ns (project row decision_memory) | at most 5 ns | ss_cold at 0 C, 105 C | 2.91 ns, 2.80 ns, right after 13 mV the other way | CI | schematic, extracted array as load |
 | settling.error_lsb (project row dac_settling) | at most 0.25 LSB | ss_cold | 0.066 LSB at 31 ns | CI | schematic, extracted array, bus loads and trim |
 | linearity.dnl_lsb (dnl) | at most 0.6 LSB | tt, 5 samples | 0.104 to 0.263 LSB | CI | model, weights of the extracted array through the drivers |
 | linearity.inl_lsb (inl) | at most 1.0 LSB | tt, 5 samples | 0.076 to 0.153 LSB | CI | model, weights of the extracted array through the drivers |
-| shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, ss_cold, tt | 0.0007, 0.0002, 0.0002 LSB | CI | schematic, extracted array |
+| shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, tt, ss_cold | 0.0009, 0.0003, 0.0002 LSB | CI | schematic, extracted array |
 | shift.mean_lsb (project row shift_mean) | 9.5 to 10.5 LSB | ss_cold, ff_hot, tt | 10.03, 10.02, 10.01 LSB | CI | schematic, extracted array |
-| selftest.inl_err_lsb (selftest_error, stretch row selftest_error_stretch) | at most 0.5 LSB (stretch 0.3) | ff_hot, tt, ss_cold | 0.88, 0.75, 0.42 LSB, not met | CI | model, parameters of schematic blocks and extracted array |
-| track_charge.pattern_ff (project row track_pattern) | at most 1 fF | ss_cold, ff_hot, tt | 14.8, 13.8, 11.1 fF, not met; the model's own figure 3.3, 2.8, 0.65 fF | CI | schematic, extracted array, bus loads and trim; model from ac probes |
-| supply.idd_ua (supply_current) | at most 250 uA | tt | 91.7 uA | CI | schematic, extracted array, logic as standard cells |
+| selftest.inl_err_lsb (selftest_error, stretch row selftest_error_stretch) | at most 0.5 LSB (stretch 0.3) | ff_hot, ss_cold, tt | 0.414, 0.297, 0.256 LSB (stretch met at ss_cold and tt) | CI | model, parameters of schematic blocks and extracted array |
+| selftest.quiet_err_lsb (project row quiet_error) | at most 0.25 LSB | tt, ss_cold, ff_hot | 0.348, 0.276, 0.230 LSB, not met at tt and ss_cold | CI | model with the comparator's and the plates' noise off, same ramps and seed |
+| selftest.shape_rms_lsb, shape_bin_lsb, shape_near_lsb (no row) | none | tt, ss_cold, ff_hot | 0.093, 0.093, 0.083 LSB rms; 0.063, 0.095, 0.042 LSB; 0.023, 0.032, 0.033 LSB | CI | model samples with noise off against the estimator's shapes |
+| selftest.shift_lsb beside array_shift_lsb (no row) | none | tt, ss_cold, ff_hot | 10.03 against 10.02, 10.04 against 10.02, 10.03 against 10.03 LSB | CI | estimator and model |
+| track_charge.pattern_ff (project row track_pattern) | at most 1 fF | ss_cold, ff_hot, tt | 14.8, 13.8, 11.2 fF, not met; the model's own figure 3.3, 2.8, 0.72 fF | CI | schematic, extracted array, bus loads and trim; model from ac probes |
+| supply.idd_ua (supply_current) | at most 250 uA | tt | 91.8 uA | CI | schematic, extracted array, logic as standard cells |
 | sndr.sndr_db (stretch row sndr_stretch) | at least 58 dB | ff_hot, tt, ss_cold | 59.1, 59.9, 60.3 dB at 498.5 kHz | CI | model, comparator noise from .noise (an estimate) and kT/C of the plates |
 | logic.failures (logic_bench) | 0 | one run | 0 on the RTL and on the gate netlist | CI | RTL and Yosys gates around the model at its designed values |
 | logic.reset_unknowns (logic_reset) | 0 | one run | 0 | CI | RTL and Yosys gates in Icarus |
 | flow.route_violations (flow_violations) | 0 | slow and fast Liberty | 0 | CI | the kit's OpenROAD flow |
-| flow.worst_slack_ns (flow_slack) | at least 0 ns | slow and fast Liberty, 5 % derate | 0.195 ns | CI | the kit's OpenROAD flow, routed and extracted |
+| flow.worst_slack_ns (flow_slack) | at least 0 ns | slow and fast Liberty, 5 % derate | 0.196 ns | CI | the kit's OpenROAD flow, routed and extracted |
 | ramp.floor_mv (project row ramp_floor) | at most 0.5 mV | ss_cold, tt, ff_hot | -0.15, -0.24, -0.33 mV | CI | schematic, extracted array |
 | ramp.top_v (project row ramp_top) | at least 0.83 V | ss_cold, tt, ff_hot | 0.852, 0.978, 1.059 V | CI | schematic, extracted array |
 | ramp.rest_v (project row ramp_peak) | 1.10 to 1.15 V | ff_hot | 1.125 V | CI | schematic |
 | ramp.clamp_ua (project row ramp_clamp_current) | at most 0.00125 uA | ff_hot, tt, ss_cold | 5.8e-5, 6.2e-6, 3.6e-7 uA | CI | schematic |
-| ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ss_cold, ff_hot | 0.466, 0.425, 0.369 LSB, not met | CI | schematic, extracted array |
-| stress.max_v (project row stress) | at most 1.65 V | ff_hot at 0 C, 105 C | 1.664, 1.658 V, not met | CI | schematic, extracted array |
-| weights.dnl_lsb (array_dnl_corners, standing in for array_dnl) | at most 0.6 LSB | tt, ss_cold, ff_hot, 5 samples each | 0.23 LSB | CI, signoff/cdac.toml | extracted array |
+| ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ff_hot, ss_cold | 0.463, 0.435, 0.423 LSB, not met; of which staircase (phase_stair_lsb) 0.440, 0.263, 0.430 and rest (phase_rest_lsb) 0.093, 0.237, 0.111 LSB | CI | schematic, extracted array |
+| stress.max_v (project row stress) | at most 1.65 V | ff_hot at 0 C, 105 C | 1.616 V (sampler Mi[0], gate to source), 1.580 V (dacdrv MPobs, gate to drain) | CI | schematic, extracted array |
+| weights.dnl_lsb (array_dnl) | at most 0.6 LSB | ss_cold, tt, ff_hot, 5 samples each | 0.230 LSB at ss_cold sample 5, 0.085 LSB at best | CI, signoff/cdac.toml | extracted array |
 | ramp_pair.max_diff_uv (no row) | none | tt | 0.2 uV at the first three samples, 26 to 31 uV later | sim, ramp_pair, 2026-12-22 | schematic, schematic array |
 
 All four planted faults are caught in CI: shift_driver_grounded by shift_mean, restore_without_floor (the restore without its floor of 10) by logic_bench, drivers_crossed (the drivers of bits 5 and 6 on each other's nets in the dacdrv schematic) by dnl, and unit_on_neighbour_bus by lvs in signoff/cdac.toml.
 
-The cdac configuration ends SIGNOFF OPEN: zero DRC errors, an LVS match and the layout fault caught by lvs, but signoff refuses the locked row array_dnl, which lists three corners that set a supply the unit array does not have, so the project row array_dnl_corners runs the same figure meanwhile. The chramp configuration ends SIGNOFF OPEN: selftest_error, ramp_phase, track_pattern and stress are not met. Each stands in signoff/pending with its reason, beside the design items that are not done, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
+The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught by lvs, and the locked row array_dnl at every corner. The chramp configuration ends SIGNOFF OPEN: quiet_error, ramp_phase and track_pattern are not met. Each stands in signoff/pending with its reason, beside the design items that are not done, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
 
-The self-test's model cases (`make selftest-cases`, sim, tt, 2026-12-23) run on the built array with the parameters of the state before the last trim step, whose nominal case gave 0.78 LSB:
+The self-test's model cases (`make selftest-cases CORNER=...`, sim, 2026-12-23) each run the self-test with the model's noise on and off, and each must hold 0.5 LSB. They ran at tt and ss_cold on commit ccf1e13, whose comparator ran its preamp at 70 uA for a lower noise and was taken out afterwards (see doc/design_notes.rst), and at tt also on commit 59e08a4 with the comparator as built, before the release search was held near its guess. Figures are the estimator's error in LSB, noise on / off:
 
-| case | estimator's error | design review |
-|---|---|---|
-| shift of 10.05 LSB | 1.16 LSB | D2, must hold 0.5 LSB: missed |
-| comparator offset +3 sigma (3 mV) | 1.09 LSB | R6, must hold 0.5 LSB: missed |
-| comparator offset -3 sigma (-3 mV) | 0.69 LSB | R6, must hold 0.5 LSB: missed |
-| shift drifting by 0.2 LSB over the range | 2.79 LSB | R2, must fail 0.5 LSB: fails |
+| case | tt, ccf1e13 | ss_cold, ccf1e13 | tt, 59e08a4 | design review |
+|---|---|---|---|---|
+| shift of 10.05 LSB | 0.626 / 0.495 | 0.337 / 0.459 | 0.420 / 0.493 | D2, F5: must hold 0.5 LSB |
+| shift of 9.95 LSB | 0.305 / 0.385 | 0.661 / 0.411 | 0.449 / 0.373 | F5: must hold 0.5 LSB |
+| comparator offset +3 sigma (3 mV) | 0.403 / 0.512 | 0.675 / 0.489 | 0.471 / 0.517 | R6, F4: must hold 0.5 LSB |
+| comparator offset -3 sigma (-3 mV) | 0.966 / 0.376 | 0.303 / 0.411 | 0.554 / 0.447 | R6, F4: must hold 0.5 LSB |
+| shift drifting by 0.2 LSB over the range | 2.767 / 2.706 | 2.553 / 2.790 | 2.757 / 2.694 | R2: must fail 0.5 LSB, fails |
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes.
+The cases miss, and stand in signoff/pending with their cause. ff_hot was not run: the cases take about 90 minutes of CPU time at one corner on the present machine, which did not fit beside that session's CI run. Releases less than 100 ns before a sampling instant are judged inside every run by selftest.shape_near_lsb rather than as a case of their own.
+
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run of fd8e2e1 passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3. The whole of CI on a clean clone of commit 5356906 took 65.3 minutes of wall time there (54 minutes in the chramp spec check, 9 minutes in its faults), green, with 262 tests passed and 7 listed misses.
 
 ## Unit array
 
@@ -126,13 +132,13 @@ The wiring from the buses to the drivers and the sampler, and from the top plate
 
 The project needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice 45 with its d_cosim code model, xschem, Icarus Verilog, Yosys, OpenROAD-flow-scripts under $FLOW_HOME, Magic and netgen, Python 3 with pytest and numpy, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-- `make run` is the main job: it builds the netlists, the logic's Icarus image, the model and the gate netlist, converts the DC test inputs with the whole circuit at typical and then with the model, with the model's parameters from block runs at that corner, and prints a table of each input with its codes and the designed code, followed by the figures. It fails when a row of the convert bench fails or the run left no codes.
+- `make run` is the main job, and takes about 6 minutes on one core. It builds the netlists, the logic's Icarus image, the model, the gate netlist and the unit array. The convert bench then converts the four DC test inputs twice each with the whole circuit at typical, makes the model's parameter runs at that corner and converts the same inputs with the model. A line is printed as each of these stages starts. The logs stay in build/signoff/run, and the closing table gives each input with its transistor codes, the model's codes (from model_dc.log) and the designed code, followed by the figures. It fails when a row of the convert bench fails, when the run left no codes, and when the model's codes are missing, garbled or at other inputs.
 - `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest. `.ci/run` installs what it uses and calls it.
 - `make layout` draws the unit array, and `make layout-png` renews its picture through KLayout.
 - `make crossings` runs the decision, shift, ramp_block and convert benches at the crossings of the ranges (benches/crossings.toml) outside CI and writes doc/crossings.rst.
 - `make flow` runs sar_ctrl through the kit's OpenROAD flow in build/flow and prints the detailed-route violations and the worst slack at the slow and fast corners.
-- `make selftest-cases` runs the self-test's model cases at typical (a shift of 10.05 LSB, 3 sigma of comparator offset each way, a shift that drifts by 0.2 LSB over the range), each on an array whose bottom-plate nets are balanced, and prints the estimator's error for each.
-- `make plots` runs the linearity, selftest_cases and ramp benches and renews the datasheet's plots in doc/ (matplotlib, installed with pip, outside CI).
+- `make selftest-cases` runs the self-test's model cases at the corner CORNER (typical by default, `make selftest-cases CORNER=ss_cold` for another): shifts of 10.05 and 9.95 LSB, 3 sigma of comparator offset each way and a shift that drifts by 0.2 LSB over the range. Each case runs the self-test with the model's noise on and off, and the bench prints the estimator's error for each.
+- `make plots` renews the datasheet's plots in doc/ from the logs of the linearity, ramp and selftest benches of a `make test` run under build/signoff (matplotlib, installed with pip, outside CI).
 - `make ramp-pair` is the whole-circuit ramp pair, outside CI. It runs the converter on its own ramp through a restart and eight conversions, once with shift_en low and once high, at reltol 1e-5, and prints the largest difference between the two runs' sampled ramp voltages.
 
 ## Self-test on a chip
@@ -141,4 +147,4 @@ Hold ramp_en high, run ramp_clk with a high time of 3 us and a period of (23 + P
 
     python3 -m selftest.estimate OFF.txt ON.txt --ramps Q --period 23+P/Q
 
-For example, `python3 -m selftest.estimate tests/cases/selftest_off.txt tests/cases/selftest_on.txt --ramps 1939 --period 23+611/1939` reads the pair that the estimator's tests write from a synthetic converter. The command prints the shift in LSB, the largest |INL| and |DNL| with the per-code method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (section 4) beside them, the samples per code, the fit's residual and the staircase found, and then INL and DNL of every code (`--out TABLE` writes that table to a file). INL is endpoint-fitted through transitions 1 and 1023. With `--period` a total that is not exactly Q periods of conversions is refused, and empty, truncated or mismatched histograms are refused with status 1 and a message. On the synthetic converter of the tests, at 32 samples per code and 0.18 LSB rms of noise, the estimated INL is 0.25 LSB from the true one on average over 30 seeds, and 0.54 LSB at worst.
+For example, `python3 -m selftest.estimate tests/cases/selftest_off.txt tests/cases/selftest_on.txt --ramps 1939 --period 23+611/1939` reads the pair that the estimator's tests write from a synthetic converter. The command prints the shift in LSB, the largest |INL| and |DNL| with the per-code method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (section 4) beside them, the samples per code, the fit's residual and the staircase found, and then INL and DNL of every code (`--out TABLE` writes that table to a file). INL is endpoint-fitted through transitions 1 and 1023. With `--period` a total that is not exactly Q periods of conversions is refused, and empty, truncated or mismatched histograms are refused with status 1 and a message. On the synthetic converter of the tests, at 32 samples per code, 0.18 LSB rms of noise and a restore memory of 0.055 under sar_ctrl's restore rules, the estimated INL is 0.31 LSB from the true one at worst over the codes on average over 30 seeds (seeds 1 to 30), and 0.40 LSB in the worst seed (a script outside the project on the tests' own histogram generator, 2026-12-23).
