@@ -29,6 +29,9 @@ BAND_PASSES = 4
 RELEASE_SPAN = 0.15
 RELEASE_STEPS = 61
 RELEASE_FLOOR = 0.1
+# the gap's phase: bins over the period, and codes in the local mean of a code's count
+GAP_BINS = 64
+GAP_SPAN = 41
 SLOPE_DELTA = 1e-3
 LIFT_FLOOR = 10
 LIFT_GUARD = 0.01
@@ -333,19 +336,20 @@ class _RampFit:
         self.phase = 0.0
         self._fixed = self._fixed_columns()
 
-        # coarse phase search, without bands
-        if staircase:
-            grid = np.arange(PHASE_STEPS) / PHASE_STEPS
-            sums = [self._solve(phase=phase)[1] for phase in grid]
-            self.phase = grid[int(np.argmin(sums))]
+        # The staircase falls a fixed time after the release. The release is searched first,
+        # from a start that the phase search cannot pull to the fall, and the phase over the
+        # whole period in every pass, so that the tooth never stands in for the lift's jump.
+        if self.lift:
+            self.start = self._release_start()
+            self.release = self.start
+        elif staircase:
+            self._search_phase()
 
         for _ in range(BAND_PASSES):
-            if staircase:
-                fine = self.phase + np.linspace(-2, 2, 33) / PHASE_STEPS
-                sums = [self._solve(phase=phase)[1] for phase in fine]
-                self.phase = fine[int(np.argmin(sums))] % 1
             if self.lift:
-                self._search_release()
+                self._search_release(self.start)
+            if staircase:
+                self._search_phase()
             self._adopt(*self._solve())
 
             # The floor can only lift the ramp. A lift fitted below JUMP_MIN_LSB at its
@@ -516,15 +520,67 @@ class _RampFit:
         """Units by which the shift exceeds the units that the upper run restores."""
         return abs(self.shift_lsb) - DESIGNED_SHIFT
 
-    def _search_release(self):
-        """Release at the middle of the misfit's floor, within RELEASE_SPAN of the guess.
+    def _search_phase(self):
+        """Phase of the staircase's falls: the best of a grid over the whole period, then finer."""
+        grid = np.arange(PHASE_STEPS) / PHASE_STEPS
+        sums = [self._solve(phase=phase)[1] for phase in grid]
+        self.phase = grid[int(np.argmin(sums))]
+        fine = self.phase + np.linspace(-2, 2, 33) / PHASE_STEPS
+        sums = [self._solve(phase=phase)[1] for phase in fine]
+        self.phase = fine[int(np.argmin(sums))] % 1
+
+    def _gap_phase(self):
+        """Phase within the period at which both runs' codes are thinnest.
+
+        The lift's jump at every whole period after the release leaves a gap of codes that the
+        samples skip, while the staircase's falls hold the samples in the codes they leave, so
+        the codes' counts against their neighbours' dip at the release and rise at the falls.
+        """
+        bins = np.zeros(GAP_BINS)
+        seen = np.zeros(GAP_BINS)
+        for times in self.times:
+            counts = np.diff(times)
+            local = np.convolve(counts, np.ones(GAP_SPAN) / GAP_SPAN, mode="same")
+            middle = (times[1:] + times[:-1]) / 2
+            inner = slice(GAP_SPAN, len(counts) - GAP_SPAN)
+            where = (np.floor((middle[inner] % 1) * GAP_BINS).astype(int)) % GAP_BINS
+            np.add.at(bins, where, counts[inner] / local[inner] - 1)
+            np.add.at(seen, where, 1)
+        profile = np.where(seen > 0, bins / np.maximum(seen, 1), 0.0)
+        return (np.argmin(profile) + 0.5) / GAP_BINS
+
+    def _release_start(self):
+        """Where the release search starts: the guess from the first crossings, or the gap's
+        phase nearest to it, whichever leaves the smaller misfit once the release and the
+        staircase's phase have been searched from it.
+
+        The staircase falls a fixed time after the release, and a search from a start near
+        the fall can take the fall for the lift's jump and the jump for the fall.
+        """
+        guess = self._release_guess()
+        gap = guess + ((self._gap_phase() - guess + 0.5) % 1 - 0.5)
+        best = None
+        for start in (guess, gap):
+            self.release = start
+            if self.staircase:
+                self._search_phase()
+            self._search_release(start)
+            if self.staircase:
+                self._search_phase()
+            misfit = self._solve()[1]
+            if best is None or misfit < best[0]:
+                best = (misfit, start, self.phase)
+        self.phase = best[2]
+        return best[1]
+
+    def _search_release(self, centre):
+        """Release at the middle of the misfit's floor, within RELEASE_SPAN of centre.
 
         The release only places the lift's jumps, so the misfit stays flat while a jump moves
         between two crossings, and the masked gap's crossings lie in the middle of that floor.
-        Every pass searches around the guess from the first crossings, because a search
-        around the last pass's release can walk away from it while the fit settles.
+        Every pass searches around the same start, because a search around the last pass's
+        release can walk away from it while the fit settles.
         """
-        centre = self._release_guess()
         for span in (RELEASE_SPAN, 2 * RELEASE_SPAN / (RELEASE_STEPS - 1)):
             grid = centre + np.linspace(-span, span, RELEASE_STEPS)
             sums = np.array([self._solve(release=release)[1] for release in grid])

@@ -226,7 +226,7 @@ def test_swapped_histograms_flip_the_shift(quadratic_pair, quadratic_result):
     assert swapped.inl[1:] == pytest.approx(quadratic_result.inl[1:], abs=1e-6)
 
 
-@pytest.mark.parametrize("noise, bound", [pytest.param(0.0, 0.05, marks=listed_miss("0.062 LSB")), (NOISE, 0.3)])
+@pytest.mark.parametrize("noise, bound", [pytest.param(0.0, 0.05, marks=listed_miss("0.056 LSB")), (NOISE, 0.3)])
 def test_linear_ramp_matches_code_density(chip, noise, bound):
     off, on = histograms(chip, LINEAR, NO_LOSS, noise=noise)
     result = estimator.estimate(off, on, RAMPS, period=PERIOD)
@@ -300,7 +300,7 @@ def test_harmonic_at_step_over_shift_not_seen(chip):
 
 @pytest.mark.parametrize("memory, noise, bound", [
     (0.0, 0.0, 0.25), (0.0, NOISE, 0.3), (MEMORY, 0.0, 0.3),
-    pytest.param(MEMORY, NOISE, 0.3, marks=listed_miss("0.327 LSB")),
+    pytest.param(MEMORY, NOISE, 0.3, marks=listed_miss("0.342 LSB")),
 ], ids=["absent", "absent_noise", "memory", "memory_noise"])
 def test_restore_memory(chip, memory, noise, bound):
     off, on, ramps, period = track_pair(chip, memory=memory, noise=noise)
@@ -315,7 +315,7 @@ def test_restore_memory(chip, memory, noise, bound):
 
 
 @pytest.mark.parametrize("noise, bound", [pytest.param(0.0, 0.1, marks=listed_miss("0.167 LSB")),
-                                          pytest.param(NOISE, 0.35, marks=listed_miss("0.410 LSB"))],
+                                          pytest.param(NOISE, 0.35, marks=listed_miss("0.441 LSB"))],
                          ids=["exact", "noise"])
 def test_restore_memory_on_plain_ramp(chip, noise, bound):
     off, on, ramps, period = track_pair(chip, memory=MEMORY, noise=noise, slow_track=0.0)
@@ -330,9 +330,9 @@ def test_restore_memory_on_plain_ramp(chip, noise, bound):
 # offset moves the rest level against the codes; both must still be recovered.
 @pytest.mark.parametrize("shift, rest", [
     (10.05, REST),
-    pytest.param(9.95, REST, marks=listed_miss("0.301 LSB")),
-    pytest.param(SHIFT, REST + 4, marks=listed_miss("0.334 LSB")),
-    pytest.param(SHIFT, REST - 4, marks=listed_miss("0.420 LSB")),
+    (9.95, REST),
+    pytest.param(SHIFT, REST + 4, marks=listed_miss("0.338 LSB")),
+    pytest.param(SHIFT, REST - 4, marks=listed_miss("0.325 LSB and the rest level 2.7 codes off")),
 ], ids=["shift_10_05", "shift_9_95", "rest_4_codes_up", "rest_4_codes_down"])
 def test_restore_memory_cases(chip, shift, rest):
     off, on, ramps, period = track_pair(chip, memory=MEMORY, shift=shift, rest=rest)
@@ -341,6 +341,25 @@ def test_restore_memory_cases(chip, shift, rest):
     assert result.shift == pytest.approx(shift, abs=0.05)
     # the line through the first crossings reads the rest up to 2 codes low
     assert result.rest == pytest.approx(rest - 8, abs=2.0)
+
+
+def gap_times(jump, dwell=0.0, gap=0.3, fall=0.55, step=54.0):
+    """Crossing times of transitions 1 to 1023 of a ramp that rises `step` codes a period and
+    jumps up by `jump` codes at `gap` and down by `dwell` at `fall` in every period."""
+    time = np.linspace(0, 1023 / step + 2, 200001)
+    level = step * time + jump * np.floor(time - gap + 1) - dwell * np.floor(time - fall + 1)
+    level = np.maximum.accumulate(level)
+    return np.interp(np.arange(1, CODES), level, time)
+
+
+@pytest.mark.parametrize("gap, fall", [(0.3, 0.55), (0.55, 0.3)])
+def test_gap_phase_known_answer(gap, fall):
+    # the codes thin out at the lift's jump and thicken at the staircase's fall, and the
+    # gap's phase is the jump's, whichever comes first
+    times = gap_times(0.9, dwell=0.5, gap=gap, fall=fall)
+    fit = type("Fit", (), {"times": (times, times + 0.185)})()
+    found = estimator._RampFit._gap_phase(fit)
+    assert found == pytest.approx(gap, abs=1.5 / estimator.GAP_BINS)
 
 
 def test_drifting_shift_fails(chip):
