@@ -153,7 +153,7 @@ The method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (se
 Results
 -------
 
-The figures come from the `signoff run` of `make test` on a clean clone of commit 5356906 on 2026-12-23 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
+The figures come from the `signoff run` of `make test` on a clean clone of commit f3a6df1 on 2026-12-24 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -188,11 +188,11 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - schematic, extracted array
    * - estimated INL against the model's, 32 samples per code
      - 0.5 LSB (stretch 0.3)
-     - 0.414 LSB at ff_hot, 0.297 at ss_cold, 0.256 at tt
+     - 0.414 LSB at ff_hot, 0.340 at ss_cold, 0.256 at tt
      - model
    * - the same with the comparator's and the plates' noise off
      - 0.25 LSB
-     - not met: 0.348 LSB at tt, 0.276 at ss_cold, 0.230 at ff_hot
+     - not met: 0.348 LSB at tt, 0.284 at ss_cold, 0.243 at ff_hot
      - model
    * - supply current at 1 MS/s, ramp off, tt
      - 250 uA
@@ -227,7 +227,7 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - 1.616 V at 0 C, 1.580 V at 105 C
      - schematic, extracted array
 
-The self-test meets its row at every corner. With the comparator's and the plates' noise off the error is larger at tt than with it, so the noise is not what sets it: the estimator fits the restore's memory at a weight of 0.017 to 0.031 against the model's 0.047 to 0.052, because each later departure holds its sample's quantisation residue, which a crossing in the histogram averages. That quiet figure misses its 0.25 LSB at tt and ss_cold and stands in signoff/pending with its attempts. The model cases of a shift of 9.95 or 10.05 LSB and of 3 mV of comparator offset still miss 0.5 LSB at some corners (README, model cases).
+The self-test meets its row at every corner. With the comparator's and the plates' noise off the error is larger at tt than with it, so the noise is not what sets it: at tt the shift equations leave a misfit that grows with the level, and the estimator fits the restore's memory there at a weight of 0.021 against the model's 0.049 (0.043 against 0.047 at ss_cold, 0.031 against 0.052 at ff_hot). That quiet figure misses its 0.25 LSB at tt and ss_cold and stands in signoff/pending with its attempts. The model cases of a shift of 9.95 or 10.05 LSB and of 3 mV of comparator offset hold 0.5 LSB in 20 of their 24 runs over the three corners and miss in four, three of them at ff_hot with noise on (README, model cases).
 
 Plots
 -----

@@ -171,10 +171,45 @@ Self-test attempts 4 to 6
         - 0.326, 0.314
         - 0.249, 0.397
 
-   Attempt 6 is built, and its figures in the table come from the selftest bench (sim, commit 59e08a4, 2026-12-23, schematic blocks with the extracted array). With the sampler's stress fix and the release search held within 0.15 of a period of its guess, the CI run of 5356906 gives 0.256, 0.297 and 0.414 LSB with noise at tt, ss_cold and ff_hot, so selftest_error is met at every corner, and 0.348, 0.276 and 0.230 LSB with noise off, so quiet_error misses at tt and ss_cold. What is left with noise off is a spread of about 0.2 LSB from code to code and a bump of about 0.1 LSB over a few hundred codes. The fitted weight of the restore's memory reads 0.014 to 0.031 against the model's 0.047 to 0.052, while the same shapes fitted to the model's samples in time give 0.041 at tt and 0.044 at ss_cold. The shapes themselves fit the samples to 0.08 to 0.09 LSB rms, so the loss lies in what a histogram can tell of them: each later departure holds its sample's quantisation residue, which changes within a code and which a crossing averages.
+   Attempt 6 is built, and its figures in the table come from the selftest bench (sim, 2026-12-23, schematic blocks with the extracted array), on a revision of that day that is not in the history: that session's commits were lost with its machine, and its final sources were committed again as commits a6c9d3b to ce06508. With the sampler's stress fix and the release search held within 0.15 of a period of its guess, the CI run of 2026-12-23 on a clean clone of another such lost revision, whose circuits, benches and estimator are those of ce06508, gave 0.256, 0.297 and 0.414 LSB with noise at tt, ss_cold and ff_hot, so selftest_error is met at every corner, and 0.348, 0.276 and 0.230 LSB with noise off, so quiet_error misses at tt and ss_cold. What is left with noise off is a spread of about 0.2 LSB from code to code and a bump of about 0.1 LSB over a few hundred codes. The fitted weight of the restore's memory reads 0.014 to 0.031 against the model's 0.047 to 0.052, while the same shapes fitted to the model's samples in time give 0.041 at tt and 0.044 at ss_cold. The shapes themselves fit the samples to 0.08 to 0.09 LSB rms, so the loss lies in what a histogram can tell of them: each later departure holds its sample's quantisation residue, which changes within a code and which a crossing averages.
+
+Staircase's fall taken for the lift's jump (attempt 7)
+   The staircase falls about 0.22 of a period after the release: a sample whose release came before its track's start has had that track's loss. The lift jumps at every whole period after the release. The estimator searched the staircase's phase over the whole period once, before the release was searched, with the release at the guess from the first crossings, and afterwards refined both only near their values. In 18 of the 30 runs of the model cases (make selftest-cases through signoff sim, 2026-12-24, commit ce06508, noise on and off): all ten at ss_cold and the four of the offset cases at tt and at ff_hot each, that first search put the fall within 0.02 of a period of the lift's jump, or the release 0.15 of a period late (the -3 mV case at tt, and at ff_hot with noise). The tooth then stood in for the jump, the fitted weight of the restore's memory read 0.014 to 0.043 against the model's 0.047 at ss_cold, and single-code spikes of up to 0.36 LSB stood at the masked crossings. The nominal runs at ss_cold (selftest bench, sim, 2026-12-24) had the same fault. Fix: the release search starts both from the guess and from the phase at which both runs' codes are thinnest against their neighbours (the lift's gap, where the staircase's fall instead thickens them), and keeps the start whose fit leaves the smaller misfit once the release and the phase have been searched from it. The phase is then searched over the whole period in every pass. The fall now lies 0.214 to 0.227 of a period after the release in every case run, and the weight reads 0.030 to 0.050 at ss_cold. A known-answer test places the gap's phase whether the jump comes before or after the fall.
+
+   The cases' figures, noise on / off, before (commit ce06508) and after (commit f3a6df1), same histograms (sim, 2026-12-24):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - case
+        - tt before, after
+        - ss_cold before, after
+        - ff_hot before, after
+      * - shift of 10.05 LSB
+        - 0.302 / 0.498, 0.302 / 0.574
+        - 0.598 / 0.435, 0.303 / 0.317
+        - 0.366 / 0.327, 0.366 / 0.337
+      * - shift of 9.95 LSB
+        - 0.497 / 0.300, 0.497 / 0.303
+        - 0.522 / 0.354, 0.284 / 0.298
+        - 0.595 / 0.268, 0.595 / 0.270
+      * - offset +3 mV
+        - 0.452 / 0.485, 0.422 / 0.417
+        - 0.425 / 0.541, 0.289 / 0.287
+        - 0.439 / 0.394, 0.501 / 0.286
+      * - offset -3 mV
+        - 0.817 / 0.841, 0.301 / 0.257
+        - 0.403 / 0.385, 0.326 / 0.282
+        - 0.870 / 0.485, 0.562 / 0.313
+      * - shift drifting by 0.2 LSB (must fail)
+        - 2.646 / 2.826, 2.646 / 2.826
+        - 2.836 / 2.746, 2.656 / 2.674
+        - 2.672 / 2.813, 2.672 / 2.832
+
+   The worst case fell from 0.870 to 0.595 LSB, and four runs still miss 0.5 LSB. What is left has two parts. At tt the shift equations leave 0.10 LSB rms against 0.06 at ss_cold, in a pattern of about eight periods a conversion whose size grows with the level, and the weight there reads 0.021 against 0.049; held at the model's weight, the quiet error of the nominal run at tt (selftest bench, sim, 2026-12-24) falls from 0.348 to 0.211 LSB but its noisy error rises from 0.256 to 0.423 LSB, so the weight is not taken from the model. With noise on, the error of the ff_hot cases is a bow of up to 0.45 LSB over the middle codes that the quiet runs of the same ramps do not have.
 
 Comparator noise over its 120 uV budget (open)
-   With the 3 um output caps that cleared the preamp's memory at ss_cold, the preamp's input-referred noise (the parameter runs' estimate from .noise) was 135 uV at tt, 121 uV at ss_cold and 175 uV at ff_hot. Behind resistor loads the integrated noise at a given bandwidth falls only with the pair's gm, and the bandwidth could not shrink without bringing the memory back, so the current was raised. The tail is now fourteen copies of a PMOS diode that carries a single copy of the 5 uA nbias diode, 70 uA in place of 40 uA, and the pair is 128u/0.3u, deeper in weak inversion. Loads of 12.5 kOhm hold the output common mode at 0.47 V. The output caps are 2.4 um, and a PMOS with drain and source joined from each input to the opposite output cancels most of the pair's gate-drain charge, so the preamp's bandwidth stays at 72 MHz at ss_cold. The preamp gain rose from 7.8, 8.5 and 6.3 to 9.4, 10.5 and 7.2 at tt, ss_cold and ff_hot, and the noise fell to 83, 74 and 109 uV (signoff sim, schematic blocks, 2026-12-23). The decision takes 2.74 ns at ss_cold and 0 C, and 2.76 ns right after 13 mV the other way, the offset's sigma at ff_hot is 0.70 mV over the five fixed-seed samples, and the converter draws 110.4 uA at tt, 18.7 uA more than in the CI run of commit bb3e4db. The convert bench at ss_cold gives at most 2 LSB of error and 1 LSB of inner error over the nominal run and five samples, and no decisions overlap. The DAC settling at ss_cold then read 0.282 LSB in place of 0.066 (CI run of commit fd8e2e1, 2026-12-23), over its 0.25, at the steps after bits 5 and 4 are decided: the wider pair and its tail node now follow the top plate's large steps and give their charge back within the 31 ns. Without the two cancelling devices the settling bench gave 0.182 LSB (sim, ss_cold, 2026-12-23). The change was taken out, the comparator is back at 40 uA, and the noise stays in signoff/pending with this fourth attempt recorded.
+   With the 3 um output caps that cleared the preamp's memory at ss_cold, the preamp's input-referred noise (the parameter runs' estimate from .noise) was 135 uV at tt, 121 uV at ss_cold and 175 uV at ff_hot. Behind resistor loads the integrated noise at a given bandwidth falls only with the pair's gm, and the bandwidth could not shrink without bringing the memory back, so the current was raised. The tail is now fourteen copies of a PMOS diode that carries a single copy of the 5 uA nbias diode, 70 uA in place of 40 uA, and the pair is 128u/0.3u, deeper in weak inversion. Loads of 12.5 kOhm hold the output common mode at 0.47 V. The output caps are 2.4 um, and a PMOS with drain and source joined from each input to the opposite output cancels most of the pair's gate-drain charge, so the preamp's bandwidth stays at 72 MHz at ss_cold. The preamp gain rose from 7.8, 8.5 and 6.3 to 9.4, 10.5 and 7.2 at tt, ss_cold and ff_hot, and the noise fell to 83, 74 and 109 uV (signoff sim, schematic blocks, 2026-12-23). The decision takes 2.74 ns at ss_cold and 0 C, and 2.76 ns right after 13 mV the other way, the offset's sigma at ff_hot is 0.70 mV over the five fixed-seed samples, and the converter draws 110.4 uA at tt, 18.7 uA more than in the CI run of commit bb3e4db. The convert bench at ss_cold gives at most 2 LSB of error and 1 LSB of inner error over the nominal run and five samples, and no decisions overlap. The DAC settling at ss_cold then read 0.282 LSB in place of 0.066 (CI run of 2026-12-23 on a revision that is not in the history), over its 0.25, at the steps after bits 5 and 4 are decided: the wider pair and its tail node now follow the top plate's large steps and give their charge back within the 31 ns. Without the two cancelling devices the settling bench gave 0.182 LSB (sim, ss_cold, 2026-12-23). The change was taken out, the comparator is back at 40 uA, and the noise stays in signoff/pending with this fourth attempt recorded.
 
 Sampler devices over 1.65 V as a track opens
    With the ramp's peak clamped, the stress bench at ff_hot gave 1.658 V at 105 C and 1.664 V at 0 C, both in the first half nanosecond of a track. The termination unit's plate switch Mswbt, 0.15 um like the small groups' switches, could not pull vbt up from its restored ground as fast as vs rose towards the ramp at its clamp, so the boosted gate stood 1.66 V above vbt. The bootstrap capacitor's bottom plate bb floats between its pull-down letting go and Ms closing, and while Mp charges the gate from the top plate it dips about 0.36 V below ground. The transmission gate of Mx and Mi carries that dip to x, so the pull-ups Mxp[1] and Mxp[0] saw VDD plus 0.34 V from drain to source (1.664 V and 1.653 V). Mswbt is now 0.3 um in two fingers, whose shared drain keeps vbt's junction near that of 0.15 um. Mp[1] is 0.5 um, which slows the input switches' gate by 30 to 60 ps and cuts bb[1]'s dip to 0.31 V. Mx[0] and Mi[0] are weak (0.15 um by 0.26 um), so x[0] follows bb[0] only to -0.29 V; with the other two changes alone Mxp[0] still saw 1.654 V at 0 C. The stress bench now gives 1.616 V at 0 C (Mi[0], gate to source, with the ramp at its clamp) and 1.580 V at 105 C (the shift driver's PMOS, gate to drain) (signoff sim, schematic blocks with the extracted array, 2026-12-23). The wider Mswbt adds 0.2 fF to the termination net in the track_charge bench and 0.07 fF in the model's ac probes, so at tt track_pattern goes from 11.15 to 11.19 fF and the model's own figure from 0.65 to 0.72 fF. The ramp bench at tt is otherwise unchanged, with ramp_phase at 0.463 LSB against 0.466 LSB. The convert bench gives 1 LSB of abs_err and model_diff at tt, ss_cold and ff_hot, and inner_err of 0.5, 0.5 and 1 LSB, on the nominal runs.

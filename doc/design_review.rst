@@ -21,7 +21,7 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - The shift's constancy had no budget beyond the top-plate spread.
      - serious
      - The shift bench prints the mean shift beside the spread.
-     - shift bench: rows shift_spread and shift_mean (project row, 10 +/- 0.5 LSB). The model case with the shift drifting by 0.2 LSB over the range is run by make selftest-cases on the built array and fails as it must (2.79 LSB, recorded in the README).
+     - shift bench: rows shift_spread and shift_mean (project row, 10 +/- 0.5 LSB). The model case with the shift drifting by 0.2 LSB over the range is run by make selftest-cases on the built array at every corner and fails as it must (2.65 to 2.83 LSB, sim, commit f3a6df1, 2026-12-24, recorded in the README).
    * - R3
      - A passive VCM coupled the restart step into the ramp.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - Ramp rest level against the first transition.
      - moderate
      - 8 offset units (code 1 at 7.0 mV); rest level at most 0.5 mV.
-     - Ramp bench, row ramp_floor. The model at +/- 3 sigma of comparator offset (1 mV taken as sigma, above the 0.69 mV of the offset bench at ff_hot) is run by make selftest-cases on the built array; both cases miss 0.5 LSB (1.09 and 0.69 LSB, README), mostly by the nominal case's own error.
+     - Ramp bench, row ramp_floor. The model at +/- 3 sigma of comparator offset (1 mV taken as sigma, above the 0.69 mV of the offset bench at ff_hot) is run by make selftest-cases on the built array at every corner (sim, commit f3a6df1, 2026-12-24, README): both hold 0.5 LSB at tt and ss_cold with noise on and off (0.257 to 0.422 LSB), and with noise on at ff_hot they miss (0.501 and 0.562 LSB); they stand in signoff/pending under selftest_cases.
    * - R7
      - Over-range stress on the boosted gate and the top plate.
      - moderate
@@ -96,7 +96,7 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - The restore is one code off unless the shift is exactly 10 code widths, so the shifted ramp drifts from the other.
      - serious
      - The model runs both runs with the RTL's own restore, and a case with a shift of 10.05 LSB must hold selftest.
-     - The model runs both runs with the RTL's own restore and the parameter runs' charge exchange. The case with a shift of 10.05 LSB is run by make selftest-cases on the built array and misses 0.5 LSB (1.16 LSB, README); the decided restore or a trimmed shift weight is not built. The parameter runs first read the shift group's weight 3.4 % low, because its driver shared the probe's current (design notes).
+     - The model runs both runs with the RTL's own restore and the parameter runs' charge exchange. The case with a shift of 10.05 LSB is run by make selftest-cases on the built array at every corner (sim, commit f3a6df1, 2026-12-24, README) and misses 0.5 LSB only at tt with noise off (0.574 LSB; 0.302 to 0.366 LSB elsewhere); the decided restore or a trimmed shift weight is not built. The parameter runs first read the shift group's weight 3.4 % low, because its driver shared the probe's current (design notes).
    * - D3
      - CI time with mismatch, extraction and the model.
      - serious
@@ -170,10 +170,10 @@ The plan was reviewed by reading and hand calculation before any design work, a 
    * - F4
      - The reset flag came from the synchronised ramp_clk, so live samples up to about 94 ns after a release were restored to ground, and the estimator's first-track shapes were not sar_ctrl's. The rest level was assumed at -8 codes, which 3 mV of offset moves by about 4 codes.
      - serious
-     - sar_ctrl samples ramp_rst itself at the sampling instant into a flop of its own and resolves it one cycle later. The estimator takes the rest level from the lower run's first crossings and searches the release over 0.15 of a period.
-     - Logic bench (row logic_bench): releases 100, 60, 40, 20 and 2 ns before a sampling instant, at it, and 2 and 20 ns after it, shift_en low and high, on the RTL and the gate netlist. Model cases at 3 mV of offset each way (make selftest-cases) and the selftest bench's shape_near_lsb, the misfit of samples released less than 100 ns before a sampling instant. Estimator tests of sar_ctrl's restore rules with the rest 4 codes either way (tests/test_estimator.py), both listed misses.
+     - sar_ctrl samples ramp_rst itself at the sampling instant into a flop of its own and resolves it one cycle later. The estimator takes the rest level from the lower run's first crossings and searches the release over 0.15 of a period, around that guess and around the phase at which both runs' codes thin out at the lift's jump, and keeps the better fit; the staircase's phase is searched over the whole period in every pass (design notes, attempt 7).
+     - Logic bench (row logic_bench): releases 100, 60, 40, 20 and 2 ns before a sampling instant, at it, and 2 and 20 ns after it, shift_en low and high, on the RTL and the gate netlist. Model cases at 3 mV of offset each way (make selftest-cases) and the selftest bench's shape_near_lsb, the misfit of samples released less than 100 ns before a sampling instant. Estimator tests of sar_ctrl's restore rules with the rest 4 codes either way (tests/test_estimator.py), both listed misses, and a known-answer test of the gap's phase.
    * - F5
      - The shifted run restores D + 10 units but its shift is 10 + e units, so it loses a e more per track than the other run, a drift that cannot be told from INL.
      - serious
      - The estimator subtracts the known drift, taking e from its fitted shift, which is solved so that the fit reads it back, and a from its fitted weight. It never fits the drift freely.
-     - Estimator tests with shifts of 10.05 and 9.95 units (the second a listed miss) and the 0.2 LSB drift, which must still fail. Model cases at shifts of 10.05 and 9.95 LSB and the drifting shift at every corner (make selftest-cases CORNER=...). The selftest bench prints the fitted shift (selftest.shift_lsb) beside the array's own (selftest.array_shift_lsb).
+     - Estimator tests with shifts of 10.05 and 9.95 units and the 0.2 LSB drift, which must still fail. Model cases at shifts of 10.05 and 9.95 LSB and the drifting shift at every corner (make selftest-cases CORNER=...). The selftest bench prints the fitted shift (selftest.shift_lsb) beside the array's own (selftest.array_shift_lsb).

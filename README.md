@@ -26,7 +26,7 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 ## Results
 
-"CI" is the `signoff run` of `make test` on a clean clone of commit 5356906 on 2026-12-23 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22 or 23. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
+"CI" is the `signoff run` of `make test` on a clean clone of commit f3a6df1 on 2026-12-24 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22, 23 or 24. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
 
 | figure (row) | limit | corner | result | run | source |
 |---|---|---|---|---|---|
@@ -41,10 +41,10 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 | linearity.inl_lsb (inl) | at most 1.0 LSB | tt, 5 samples | 0.076 to 0.153 LSB | CI | model, weights of the extracted array through the drivers |
 | shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, tt, ss_cold | 0.0009, 0.0003, 0.0002 LSB | CI | schematic, extracted array |
 | shift.mean_lsb (project row shift_mean) | 9.5 to 10.5 LSB | ss_cold, ff_hot, tt | 10.03, 10.02, 10.01 LSB | CI | schematic, extracted array |
-| selftest.inl_err_lsb (selftest_error, stretch row selftest_error_stretch) | at most 0.5 LSB (stretch 0.3) | ff_hot, ss_cold, tt | 0.414, 0.297, 0.256 LSB (stretch met at ss_cold and tt) | CI | model, parameters of schematic blocks and extracted array |
-| selftest.quiet_err_lsb (project row quiet_error) | at most 0.25 LSB | tt, ss_cold, ff_hot | 0.348, 0.276, 0.230 LSB, not met at tt and ss_cold | CI | model with the comparator's and the plates' noise off, same ramps and seed |
-| selftest.shape_rms_lsb, shape_bin_lsb, shape_near_lsb (no row) | none | tt, ss_cold, ff_hot | 0.093, 0.093, 0.083 LSB rms; 0.063, 0.095, 0.042 LSB; 0.023, 0.032, 0.033 LSB | CI | model samples with noise off against the estimator's shapes |
-| selftest.shift_lsb beside array_shift_lsb (no row) | none | tt, ss_cold, ff_hot | 10.03 against 10.02, 10.04 against 10.02, 10.03 against 10.03 LSB | CI | estimator and model |
+| selftest.inl_err_lsb (selftest_error, stretch row selftest_error_stretch) | at most 0.5 LSB (stretch 0.3) | ff_hot, ss_cold, tt | 0.414, 0.340, 0.256 LSB (stretch met at tt) | CI | model, parameters of schematic blocks and extracted array |
+| selftest.quiet_err_lsb (project row quiet_error) | at most 0.25 LSB | tt, ss_cold, ff_hot | 0.348, 0.284, 0.243 LSB, not met at tt and ss_cold | CI | model with the comparator's and the plates' noise off, same ramps and seed |
+| selftest.shape_rms_lsb, shape_bin_lsb, shape_near_lsb (no row) | none | tt, ss_cold, ff_hot | 0.093, 0.077, 0.089 LSB rms; 0.063, 0.044, 0.057 LSB; 0.023, 0.009, 0.030 LSB | CI | model samples with noise off against the estimator's shapes |
+| selftest.shift_lsb beside array_shift_lsb (no row) | none | tt, ss_cold, ff_hot | 10.03 against 10.02, 10.03 against 10.02, 10.03 against 10.03 LSB | CI | estimator and model |
 | track_charge.pattern_ff (project row track_pattern) | at most 1 fF | ss_cold, ff_hot, tt | 14.8, 13.8, 11.2 fF, not met; the model's own figure 3.3, 2.8, 0.72 fF | CI | schematic, extracted array, bus loads and trim; model from ac probes |
 | supply.idd_ua (supply_current) | at most 250 uA | tt | 91.8 uA | CI | schematic, extracted array, logic as standard cells |
 | sndr.sndr_db (stretch row sndr_stretch) | at least 58 dB | ff_hot, tt, ss_cold | 59.1, 59.9, 60.3 dB at 498.5 kHz | CI | model, comparator noise from .noise (an estimate) and kT/C of the plates |
@@ -65,19 +65,19 @@ All four planted faults are caught in CI: shift_driver_grounded by shift_mean, r
 
 The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught by lvs, and the locked row array_dnl at every corner. The chramp configuration ends SIGNOFF OPEN: quiet_error, ramp_phase and track_pattern are not met. Each stands in signoff/pending with its reason, beside the design items that are not done, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
 
-The self-test's model cases (`make selftest-cases CORNER=...`, sim, 2026-12-23) each run the self-test with the model's noise on and off, and each must hold 0.5 LSB. They ran at tt and ss_cold on commit ccf1e13, whose comparator ran its preamp at 70 uA for a lower noise and was taken out afterwards (see doc/design_notes.rst), and at tt also on commit 59e08a4 with the comparator as built, before the release search was held near its guess. Figures are the estimator's error in LSB, noise on / off:
+The self-test's model cases (`make selftest-cases CORNER=...`, run through `signoff sim` at tt, ss_cold and ff_hot on commit f3a6df1, 2026-12-24) each run the self-test with the model's noise on and off, and each must hold 0.5 LSB. Figures are the estimator's error in LSB, noise on / off, from the model with its parameters from block runs of the schematic blocks and the extracted array at that corner:
 
-| case | tt, ccf1e13 | ss_cold, ccf1e13 | tt, 59e08a4 | design review |
+| case | tt | ss_cold | ff_hot | design review |
 |---|---|---|---|---|
-| shift of 10.05 LSB | 0.626 / 0.495 | 0.337 / 0.459 | 0.420 / 0.493 | D2, F5: must hold 0.5 LSB |
-| shift of 9.95 LSB | 0.305 / 0.385 | 0.661 / 0.411 | 0.449 / 0.373 | F5: must hold 0.5 LSB |
-| comparator offset +3 sigma (3 mV) | 0.403 / 0.512 | 0.675 / 0.489 | 0.471 / 0.517 | R6, F4: must hold 0.5 LSB |
-| comparator offset -3 sigma (-3 mV) | 0.966 / 0.376 | 0.303 / 0.411 | 0.554 / 0.447 | R6, F4: must hold 0.5 LSB |
-| shift drifting by 0.2 LSB over the range | 2.767 / 2.706 | 2.553 / 2.790 | 2.757 / 2.694 | R2: must fail 0.5 LSB, fails |
+| shift of 10.05 LSB | 0.302 / 0.574 | 0.303 / 0.317 | 0.366 / 0.337 | D2, F5: must hold 0.5 LSB |
+| shift of 9.95 LSB | 0.497 / 0.303 | 0.284 / 0.298 | 0.595 / 0.270 | F5: must hold 0.5 LSB |
+| comparator offset +3 sigma (3 mV) | 0.422 / 0.417 | 0.289 / 0.287 | 0.501 / 0.286 | R6, F4: must hold 0.5 LSB |
+| comparator offset -3 sigma (-3 mV) | 0.301 / 0.257 | 0.326 / 0.282 | 0.562 / 0.313 | R6, F4: must hold 0.5 LSB |
+| shift drifting by 0.2 LSB over the range | 2.646 / 2.826 | 2.656 / 2.674 | 2.672 / 2.832 | R2: must fail 0.5 LSB, fails |
 
-The cases miss, and stand in signoff/pending with their cause. ff_hot was not run: the cases take about 90 minutes of CPU time at one corner on the present machine, which did not fit beside that session's CI run. Releases less than 100 ns before a sampling instant are judged inside every run by selftest.shape_near_lsb rather than as a case of their own.
+Four of the 24 runs miss, and the cases stand in signoff/pending with their cause (doc/design_notes.rst, the self-test's attempt 7, which also gives the figures of the estimator before it on the same histograms: 0.870 LSB at worst). The three corners ran side by side and took about 20 minutes of wall time. Releases less than 100 ns before a sampling instant are judged inside every run by selftest.shape_near_lsb rather than as a case of their own.
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run of fd8e2e1 passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3. The whole of CI on a clean clone of commit 5356906 took 65.3 minutes of wall time there (54 minutes in the chramp spec check, 9 minutes in its faults), green, with 262 tests passed and 7 listed misses.
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run there passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3; the whole of CI on a clean clone took 65.3 minutes of wall time there. The whole of CI on a clean clone of commit f3a6df1 took 41.7 minutes of wall time on 2026-12-24 on 8 cores (31.8 minutes in the chramp spec check, 5.8 minutes in its faults, 3.6 minutes of pytest), green, with 265 tests passed and 6 listed misses. That is over the 30 minutes aimed at; no bench was cut to reach it.
 
 ## Unit array
 
