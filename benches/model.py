@@ -90,11 +90,10 @@ def histograms(text):
 
 def dc_codes(text):
     """Codes of the model at each DC input in uV, in the order converted."""
-    by_input = {}
-    for vin_uv, code in figures._points(text, "model_point", ("vin_uv", "code")):
-        if code != int(code) or not 0 <= code <= TOP:
-            raise ModelError("code %g is not a 10-bit code" % code)
-        by_input.setdefault(int(vin_uv), []).append(int(code))
+    try:
+        by_input = figures._codes(text, "model_point")
+    except figures.FigureError as error:
+        raise ModelError(str(error)) from None
     if not by_input:
         raise ModelError("the model converted nothing")
     return by_input

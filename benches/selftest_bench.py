@@ -42,9 +42,14 @@ FIGURES = ("true_inl_lsb", "inl_err_lsb", "quiet_err_lsb", "shape_rms_lsb", "sha
            "shape_near_lsb", "shift_lsb", "array_shift_lsb", "lift", "model_lift")
 
 
+def sampled_groups(values):
+    """The array's groups that track the ramp: all but the shift group."""
+    return [group for group in values["weight"] if group != "shift"]
+
+
 def ramp_cycle(values, vref):
     """Ramps q (odd) and p (coprime to q) for about 32 samples per code."""
-    sampled = [group for group in values["weight"] if group != "shift"]
+    sampled = sampled_groups(values)
     charge = values["ramp_cap"] + sum(values["weight"][group] + values["fixed"][group] for group in sampled)
     current = numpy.interp(vref / 2, *zip(*values["ramp_current"]))
     step_lsb = current * CONVERSION / charge / (vref / 1032)
@@ -80,7 +85,7 @@ def inl_error(true_inl, estimate_inl):
 
 def model_lift(values):
     """The restore's weight a: charge of one unit's departure over the ramp node's capacitance."""
-    sampled = [group for group in values["weight"] if group != "shift"]
+    sampled = sampled_groups(values)
     tracked = sum(values["weight"][group] for group in sampled)
     plate = values["top_fixed"] + values["weight"]["shift"]
     lifted = sum(values["fixed"][group] for group in sampled) + tracked * plate / (tracked + plate)
@@ -89,7 +94,7 @@ def model_lift(values):
 
 def array_shift(values):
     """The shift group's weight in units of the sampled array, the array's own shift in LSB."""
-    sampled = [group for group in values["weight"] if group != "shift"]
+    sampled = sampled_groups(values)
     return values["weight"]["shift"] * 1032 / sum(values["weight"][group] for group in sampled)
 
 

@@ -329,7 +329,6 @@ class _RampFit:
         self.shift_lsb = shift_guess
         self.bands = (np.zeros_like(times_off), np.zeros_like(times_on))
         self.lower = 0 if shift_guess > 0 else 1
-        self.shifted = 1 - self.lower
         first = self.times[self.lower][:4]
         self.first_line = np.polyfit(first, TRANSITIONS[:4], 1)
         self.release = self._release_guess()
@@ -621,7 +620,7 @@ class _RampFit:
             levels = self.transitions()
             return (CODES - 2) / (levels[-1] - levels[0]) - shift
 
-        before, after = self.shift_lsb, None
+        before = self.shift_lsb
         miss_before = read_back(before)
         after = before + miss_before
         for _ in range(SHIFT_STEPS):
