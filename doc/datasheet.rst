@@ -114,7 +114,7 @@ Self-test procedure
 
 1. Hold ramp_en high and run ramp_clk with a high time of 3 us and a period of (23 + p/q) us, with q odd and p coprime to q. The first ramp period after ramp_en rises is discarded.
 2. Toggle shift_en once a ramp, while ramp_clk is high and at least 0.25 us before it falls. The first track of the new ramp then captures it.
-3. Sort the codes of each ramp into the histogram of its shift_en. Each histogram must hold exactly one whole cycle of q ramps, so every release phase is present once. Choose q for about 32 samples per code, about 61 times the ramp's step per conversion in LSB (q = 2135 at typical).
+3. Sort the codes of each ramp into the histogram of its shift_en. Each histogram must hold exactly one whole cycle of q ramps, so every release phase is present once. Choose q for about 32 samples per code, about 32 times the ramp's step per conversion in LSB (q = 2135 at typical).
 4. Run the estimator on the two histogram files:
 
    ::
@@ -222,10 +222,12 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - 1.10 to 1.15 V; 0.00125 uA
      - 1.125 V; 5.8e-5 uA at ff_hot
      - schematic
-   * - largest voltage on an oxide or across a channel, ff and 1.32 V
+   * - largest voltage on an oxide or across a channel, ff and 1.32 V, comparator held in reset
      - 1.65 V
      - 1.616 V at 0 C, 1.580 V at 105 C
      - schematic, extracted array
+
+With the comparator firing, its preamp input devices exceed 1.65 V from drain to source for a few nanoseconds after each reset, and the sampler's XMv1 gate exceeds it during conversion, so the stress row is not met in operation.
 
 The self-test meets its row at every corner. With the comparator's and the plates' noise off the error is larger at tt than with it, so the noise is not what sets it: at tt the shift equations leave a misfit that grows with the level, and the estimator fits the restore's memory there at a weight of 0.021 against the model's 0.049 (0.043 against 0.047 at ss_cold, 0.031 against 0.052 at ff_hot). That quiet figure misses its 0.25 LSB at tt and ss_cold and stands in signoff/pending with its attempts. The model cases of a shift of 9.95 or 10.05 LSB and of 3 mV of comparator offset hold 0.5 LSB in 20 of their 24 runs over the three corners and miss in four, three of them at ff_hot with noise on (README, model cases).
 

@@ -177,3 +177,8 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - serious
      - The estimator subtracts the known drift, taking e from its fitted shift, which is solved so that the fit reads it back, and a from its fitted weight. It never fits the drift freely.
      - Estimator tests with shifts of 10.05 and 9.95 units and the 0.2 LSB drift, which must still fail. Model cases at shifts of 10.05 and 9.95 LSB and the drifting shift at every corner (make selftest-cases CORNER=...). The selftest bench prints the fitted shift (selftest.shift_lsb) beside the array's own (selftest.array_shift_lsb).
+   * - G1
+     - Stress row read as whole operation, but its bench holds the comparator in reset, and firing, preamp inputs and XMv1's gate exceed 1.65 V. Ramp count said 61, not 32.
+     - minor
+     - Condition narrowed, excess stated, 32 written.
+     - Not covered in operation.

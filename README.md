@@ -57,9 +57,11 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 | ramp.rest_v (project row ramp_peak) | 1.10 to 1.15 V | ff_hot | 1.125 V | CI | schematic |
 | ramp.clamp_ua (project row ramp_clamp_current) | at most 0.00125 uA | ff_hot, tt, ss_cold | 5.8e-5, 6.2e-6, 3.6e-7 uA | CI | schematic |
 | ramp.phase_diff_lsb (project row ramp_phase) | at most 0.1 LSB | tt, ff_hot, ss_cold | 0.463, 0.435, 0.423 LSB, not met; of which staircase (phase_stair_lsb) 0.440, 0.263, 0.430 and rest (phase_rest_lsb) 0.093, 0.237, 0.111 LSB | CI | schematic, extracted array |
-| stress.max_v (project row stress) | at most 1.65 V | ff_hot at 0 C, 105 C | 1.616 V (sampler Mi[0], gate to source), 1.580 V (dacdrv MPobs, gate to drain) | CI | schematic, extracted array |
+| stress.max_v (project row stress) | at most 1.65 V | ff_hot at 0 C, 105 C, comparator held in reset | 1.616 V (sampler Mi[0], gate to source), 1.580 V (dacdrv MPobs, gate to drain) | CI | schematic, extracted array |
 | weights.dnl_lsb (array_dnl) | at most 0.6 LSB | ss_cold, tt, ff_hot, 5 samples each | 0.230 LSB at ss_cold sample 5, 0.085 LSB at best | CI, signoff/cdac.toml | extracted array |
 | ramp_pair.max_diff_uv (no row) | none | tt | 0.2 uV at the first three samples, 26 to 31 uV later | sim, ramp_pair, 2026-12-22 | schematic, schematic array |
+
+The stress row's bench holds the comparator in reset. With the comparator firing, its preamp input devices exceed 1.65 V from drain to source for a few nanoseconds after each reset, and the sampler's XMv1 gate exceeds it during conversion, so the stress row is not met in operation.
 
 All four planted faults are caught in CI: shift_driver_grounded by shift_mean, restore_without_floor (the restore without its floor of 10) by logic_bench, drivers_crossed (the drivers of bits 5 and 6 on each other's nets in the dacdrv schematic) by dnl, and unit_on_neighbour_bus by lvs in signoff/cdac.toml.
 
