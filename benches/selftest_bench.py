@@ -24,6 +24,8 @@ GROUPS = ("array", "comparator", "ramp", "track", "vcm")
 SAMPLES_PER_CODE = 32
 CONVERSION = 1.0e-6
 NOISE_SEED = 5
+# a chip sees one arbitrary noise realisation, so the noisy run is repeated over these
+NOISE_SEEDS = (1, 2, 3, 4, 5)
 
 # model cases, each a change to this corner's parameters
 CASES = {
@@ -38,7 +40,7 @@ OFFSET_SIGMA = 1.0e-3
 PHASE_BINS = 20
 # bins 18 and 19 hold releases 100 to 0 ns before a sampling instant
 NEAR_BINS = 2
-FIGURES = ("true_inl_lsb", "inl_err_lsb", "quiet_err_lsb", "shape_rms_lsb", "shape_bin_lsb",
+FIGURES = ("true_inl_lsb", "inl_err_lsb", "seeds_err_lsb", "quiet_err_lsb", "shape_rms_lsb", "shape_bin_lsb",
            "shape_near_lsb", "shift_lsb", "array_shift_lsb", "lift", "model_lift")
 
 
@@ -148,36 +150,45 @@ def run_case(values, cases, workdir, root, vref, drift):
     path = os.path.join(folder, "model.params")
     params.write_params(path, changed)
     ramps, p = ramp_cycle(changed, vref)
-    cycle = ["+ramps=%d" % ramps, "+p=%d" % p, "+drift=%g" % drift, "+seed=%d" % NOISE_SEED]
-    runs = [(path, "transitions", folder, ["+quiet"]),
-            (path, "selftest", folder, cycle, "model_selftest"),
-            (path, "selftest", folder, cycle + ["+quiet", "+samples"], "model_selftest_quiet")]
+    cycle = ["+ramps=%d" % ramps, "+p=%d" % p, "+drift=%g" % drift]
+    runs = [(path, "transitions", folder, ["+quiet"])]
+    runs += [(path, "selftest", folder, cycle + ["+seed=%d" % seed], "model_selftest_seed%d" % seed)
+             for seed in NOISE_SEEDS]
+    runs += [(path, "selftest", folder, cycle + ["+seed=%d" % NOISE_SEED, "+quiet", "+samples"],
+              "model_selftest_quiet")]
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
         texts = list(pool.map(lambda run: model.run(*run, root=root), runs))
     levels = model.transitions(texts[0])
     _, true_inl = model.linearity(levels)
+    noisy = dict(zip(NOISE_SEEDS, texts[1:-1]))
 
     figures = {}
-    for label, text in (("", texts[1]), ("quiet_", texts[2])):
+    seed_errors = {}
+    for label, text in [("seed%d_" % seed, noisy[seed]) for seed in NOISE_SEEDS] + [("quiet_", texts[-1])]:
         counted, off, on = model.histograms(text)
         if counted != ramps:
             raise model.ModelError("the self-test ran %d ramps, asked %d" % (counted, ramps))
         result = estimator.estimate(off, on, ramps)
         error, code = inl_error(true_inl, result.inl)
-        figures["quiet_err_lsb" if label else "inl_err_lsb"] = error
-        print("selftest_worst %s%s code %d true_inl %.4f estimate %.4f" % (
-            label, name, code, true_inl[code], result.inl[code]))
-        if label == "":
-            print("selftest_cycle %s ramps %d p %d period_us %.6f samples_per_code %.4g" % (
-                name, ramps, p, 23 + p / ramps, (off[1:1023].sum() + on[1:1023].sum()) / 2 / 1022))
-            with open(os.path.join(folder, "selftest_inl.txt"), "w") as handle:
-                handle.write("# code true_inl_lsb estimated_inl_lsb per_code_inl_lsb\n")
-                for k in range(1, 1024):
-                    handle.write("%d %.5f %.5f %.5f\n" % (k, true_inl[k], result.inl[k], result.per_code_inl[k]))
-            figures.update(shift_lsb=result.shift, lift=result.lift)
-        else:
+        print("selftest_worst %s%s code %d true_inl %.4f estimate %.4f error %.4f" % (
+            label, name, code, true_inl[code], result.inl[code], error))
+        if label == "quiet_":
+            figures["quiet_err_lsb"] = error
             figures["shape_rms_lsb"], figures["shape_bin_lsb"], figures["shape_near_lsb"] = shape_figures(
                 result, *samples(text, levels))
+            continue
+        seed_errors[label] = error
+        if label != "seed%d_" % NOISE_SEED:
+            continue
+        figures["inl_err_lsb"] = error
+        print("selftest_cycle %s ramps %d p %d period_us %.6f samples_per_code %.4g" % (
+            name, ramps, p, 23 + p / ramps, (off[1:1023].sum() + on[1:1023].sum()) / 2 / 1022))
+        with open(os.path.join(folder, "selftest_inl.txt"), "w") as handle:
+            handle.write("# code true_inl_lsb estimated_inl_lsb per_code_inl_lsb\n")
+            for k in range(1, 1024):
+                handle.write("%d %.5f %.5f %.5f\n" % (k, true_inl[k], result.inl[k], result.per_code_inl[k]))
+        figures.update(shift_lsb=result.shift, lift=result.lift)
+    figures["seeds_err_lsb"] = max(seed_errors.values())
     figures.update(true_inl_lsb=numpy.nanmax(numpy.abs(true_inl)), array_shift_lsb=array_shift(changed),
                    model_lift=model_lift(changed))
     return figures
