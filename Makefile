@@ -39,11 +39,15 @@ build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-model: build/model/model.vvp
+# the model's image is compiled by Verilator, about 45 times faster than Icarus on a
+# self-test run; tests/test_model.py holds it to Icarus's output on short runs
+model: build/model/chramp_model
 
-build/model/model.vvp: rtl/sar_ctrl.sv model/chramp_model.sv model/model_bench.sv
+build/model/chramp_model: rtl/sar_ctrl.sv model/chramp_model.sv model/model_bench.sv
 	@mkdir -p build/model
-	iverilog -g2012 -o $@ $^
+	verilator --binary --timing --sched-zero-delay -O3 -j 2 --top-module model_bench \
+	  -Mdir build/model -o chramp_model $^ > build/model/verilator.log
+	@test -x $@
 
 gates: build/gates/sar_ctrl_gates.spice
 

@@ -26,7 +26,7 @@ MODEL_LOG = "model_dc.log"
 RUN_STAGES = (
     ("run.sp", "transistor conversion at four inputs, two conversions each (benches/convert.sp)"),
     ("params_core.spice", "model's parameter runs at the corner (benches/param_*.sp)"),
-    ("model_inputs.txt", "model at the same inputs in Icarus (build/model/model.vvp)"),
+    ("model_inputs.txt", "model at the same inputs (build/model/chramp_model)"),
 )
 
 

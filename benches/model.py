@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs of the real-number model (build/model/model.vvp) and the figures taken from them."""
+"""Runs of the real-number model (build/model/chramp_model, compiled by Verilator) and the figures taken from them."""
 
 import math
 import os
@@ -9,7 +9,7 @@ import numpy
 
 import figures
 
-MODEL = os.path.join("build", "model", "model.vvp")
+MODEL = os.path.join("build", "model", "chramp_model")
 CODES = 1024
 TOP = CODES - 1
 
@@ -23,7 +23,7 @@ def run(params, mode, workdir, extra=(), name=None, root=None):
     model = os.path.join(root or os.getcwd(), MODEL)
     if not os.path.isfile(model):
         raise ModelError("no model image at %s (make model)" % model)
-    command = ["vvp", "-n", model, "+mode=%s" % mode, "+params=%s" % os.path.abspath(params)]
+    command = [model, "+verilator+quiet", "+mode=%s" % mode, "+params=%s" % os.path.abspath(params)]
     command += list(extra)
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     log = os.path.join(workdir, "%s.log" % (name or "model_" + mode))

@@ -26,8 +26,14 @@ module model_bench;
   real sine_mid;
   real sine_amplitude;
   real sine_hz;
+  real sine_now;
 
-  always @(clk) if (sine_on) vin = sine_mid + sine_amplitude * $sin(TWO_PI * sine_hz * $realtime * 1.0e-9);
+  // edge-triggered and the time read into a variable first: Verilator 5.046 runs a block
+  // sensitive to clk's level like a combinational one, and truncates $realtime * x to whole ns
+  always @(posedge clk or negedge clk) if (sine_on) begin
+    sine_now = $realtime;
+    vin = sine_mid + sine_amplitude * $sin(TWO_PI * sine_hz * sine_now * 1.0e-9);
+  end
 
   task automatic start();
     #1 rst_n = 1'b0;
@@ -39,7 +45,7 @@ module model_bench;
   task automatic convert(output int code);
     @(negedge dut.sample);
     @(posedge valid);
-    #1 code = dout;
+    #1 code = int'(dout);
   endtask
 
   task automatic run_dc(input string path);
@@ -169,7 +175,7 @@ module model_bench;
       #(start + (period + 1) * ramp_period - $realtime);
       dut.slope_scale = 1.0 + drift * (real'(period) / real'(periods) - 0.5);
       ramp_clk = 1'b1;
-      #1000.0 shift_en = (period + 1) % 2;
+      #1000.0 shift_en = ((period + 1) % 2) != 0;
       if (period == periods) break;
       #2000.0 ramp_clk = 1'b0;
     end

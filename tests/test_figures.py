@@ -128,7 +128,7 @@ def test_convert_refuses_a_failed_measure():
 
 
 def model_log(codes, done=True):
-    lines = ["vvp -n build/model/model.vvp +mode=dc"]
+    lines = ["build/model/chramp_model +verilator+quiet +mode=dc"]
     for vin, pair in zip(INPUTS_UV, codes):
         for code in pair:
             lines.append("model_point vin_uv %d code %d" % (vin, code))

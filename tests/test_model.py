@@ -1,4 +1,5 @@
 import math
+import subprocess
 import os
 import sys
 
@@ -109,3 +110,32 @@ def test_a_missing_model_image_fails(tmp_path):
     params.write_text("vref 0.8\n")
     with pytest.raises(model.ModelError):
         model.run(str(params), "dc", str(tmp_path), root=str(tmp_path))
+
+
+# the model's Verilator image against Icarus on the same sources: short runs of each mode
+# with the model's noise on, outputs line for line (Verilator's closing '- ...' note aside)
+SOURCES = ["rtl/sar_ctrl.sv", "model/chramp_model.sv", "model/model_bench.sv"]
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+
+def test_the_verilator_image_prints_what_icarus_prints(tmp_path):
+    image = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [os.path.join(ROOT, s) for s in SOURCES],
+                   check=True)
+    params = tmp_path / "model.params"
+    params.write_text("vref 0.8\nnoise 2e-4\nsample_noise 5e-5\noffset 1e-4\n")
+    (tmp_path / "inputs.txt").write_text("0.02\n0.28\n0.52\n0.76\n")
+    runs = [["+mode=dc", "+inputs=%s" % (tmp_path / "inputs.txt"), "+seed=11"],
+            ["+mode=sine", "+samples=200", "+sine_hz=498535.15625", "+amplitude=0.384", "+mid=0.4",
+             "+seed=7"],
+            ["+mode=selftest", "+ramps=11", "+p=3", "+drift=1e-4", "+seed=3", "+samples"]]
+    for extra in runs:
+        args = ["+params=%s" % params] + extra
+        icarus = subprocess.run(["vvp", "-n", str(image)] + args, cwd=tmp_path, capture_output=True,
+                                text=True, check=True).stdout.splitlines()
+        verilator = subprocess.run([os.path.join(ROOT, model.MODEL), "+verilator+quiet"] + args, cwd=tmp_path,
+                                   capture_output=True, text=True, check=True).stdout.splitlines()
+        verilator = [line for line in verilator if not line.startswith("- ")]
+        assert any(line.startswith("model_done") for line in icarus)
+        assert len(icarus) > 8
+        assert verilator == icarus, extra[0]
