@@ -188,7 +188,11 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
      - schematic, extracted array
    * - estimated INL against the model's, 32 samples per code
      - 0.5 LSB (stretch 0.3)
-     - 0.414 LSB at ff_hot, 0.340 at ss_cold, 0.256 at tt
+     - 0.414 LSB at ff_hot, 0.340 at ss_cold, 0.256 at tt (noise seed 5)
+     - model
+   * - the same, largest over noise seeds 1 to 5 on the same ramps
+     - 0.5 LSB
+     - not met: 0.547 LSB at tt, 0.533 at ss_cold, 0.460 at ff_hot
      - model
    * - the same with the comparator's and the plates' noise off
      - 0.25 LSB
@@ -229,7 +233,7 @@ The figures come from the `signoff run` of `make test` on a clean clone of commi
 
 With the comparator firing, its preamp input devices exceed 1.65 V from drain to source for a few nanoseconds after each reset, and the sampler's XMv1 gate exceeds it during conversion, so the stress row is not met in operation.
 
-The self-test meets its row at every corner. With the comparator's and the plates' noise off the error is larger at tt than with it, so the noise is not what sets it: at tt the shift equations leave a misfit that grows with the level, and the estimator fits the restore's memory there at a weight of 0.021 against the model's 0.049 (0.043 against 0.047 at ss_cold, 0.031 against 0.052 at ff_hot). That quiet figure misses its 0.25 LSB at tt and ss_cold and stands in signoff/pending with its attempts. The model cases of a shift of 9.95 or 10.05 LSB and of 3 mV of comparator offset hold 0.5 LSB in 20 of their 24 runs over the three corners and miss in four, three of them at ff_hot with noise on (README, model cases).
+The self-test's row is met for the selftest bench's noise seed 5 at every corner, but not for every realisation of the model's noise, and a chip sees an arbitrary one. Over seeds 1 to 5 on the same ramps the error is 0.547, 0.436, 0.353, 0.427 and 0.256 LSB at tt, 0.533, 0.324, 0.392, 0.409 and 0.340 LSB at ss_cold and 0.285, 0.460, 0.296, 0.395 and 0.414 LSB at ff_hot (selftest bench, signoff sim of commit b482fc2, 2026-12-24, model); a run of the model by hand at seed 6 on the same ramps gives 0.560 LSB at ff_hot. Most of the spread between seeds lies in the smooth part of the estimator's fit, which the noise moves by 0.12 to 0.15 LSB; the row over seeds stands in signoff/pending with three attempts (design notes). With the comparator's and the plates' noise off the error is 0.348 LSB at tt, where the shift equations leave a misfit that grows with the level, and the estimator fits the restore's memory there at a weight of 0.021 against the model's 0.049 (0.043 against 0.047 at ss_cold, 0.031 against 0.052 at ff_hot). That quiet figure misses its 0.25 LSB at tt and ss_cold and stands in signoff/pending with its attempts. The model cases of a shift of 9.95 or 10.05 LSB and of 3 mV of comparator offset hold 0.5 LSB in 20 of their 24 runs over the three corners and miss in four, three of them at ff_hot with noise on (README, model cases).
 
 Plots
 -----

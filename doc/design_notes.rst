@@ -213,3 +213,36 @@ Comparator noise over its 120 uV budget (open)
 
 Sampler devices over 1.65 V as a track opens
    With the ramp's peak clamped, the stress bench at ff_hot gave 1.658 V at 105 C and 1.664 V at 0 C, both in the first half nanosecond of a track. The termination unit's plate switch Mswbt, 0.15 um like the small groups' switches, could not pull vbt up from its restored ground as fast as vs rose towards the ramp at its clamp, so the boosted gate stood 1.66 V above vbt. The bootstrap capacitor's bottom plate bb floats between its pull-down letting go and Ms closing, and while Mp charges the gate from the top plate it dips about 0.36 V below ground. The transmission gate of Mx and Mi carries that dip to x, so the pull-ups Mxp[1] and Mxp[0] saw VDD plus 0.34 V from drain to source (1.664 V and 1.653 V). Mswbt is now 0.3 um in two fingers, whose shared drain keeps vbt's junction near that of 0.15 um. Mp[1] is 0.5 um, which slows the input switches' gate by 30 to 60 ps and cuts bb[1]'s dip to 0.31 V. Mx[0] and Mi[0] are weak (0.15 um by 0.26 um), so x[0] follows bb[0] only to -0.29 V; with the other two changes alone Mxp[0] still saw 1.654 V at 0 C. The stress bench now gives 1.616 V at 0 C (Mi[0], gate to source, with the ramp at its clamp) and 1.580 V at 105 C (the shift driver's PMOS, gate to drain) (signoff sim, schematic blocks with the extracted array, 2026-12-23). The wider Mswbt adds 0.2 fF to the termination net in the track_charge bench and 0.07 fF in the model's ac probes, so at tt track_pattern goes from 11.15 to 11.19 fF and the model's own figure from 0.65 to 0.72 fF. The ramp bench at tt is otherwise unchanged, with ramp_phase at 0.463 LSB against 0.466 LSB. The convert bench gives 1 LSB of abs_err and model_diff at tt, ss_cold and ff_hot, and inner_err of 0.5, 0.5 and 1 LSB, on the nominal runs.
+
+Estimate over noise realisations (open)
+   The selftest bench drew one realisation of the model's noise, seed 5, on which selftest_error held at every corner. A chip sees an arbitrary one, so the bench now runs the nominal case at noise seeds 1 to 5 on one set of parameter runs, and the project row selftest_seeds holds the largest error to 0.5 LSB. Errors in LSB, selftest bench (signoff sim of commit b482fc2, 2026-12-24, model with parameters of schematic blocks and the extracted array; seeds 6 to 9 by hand on the same ramps):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - seeds 1 to 5
+        - seeds 6 to 9
+        - noise off
+      * - tt
+        - 0.547, 0.436, 0.353, 0.427, 0.256
+        - 0.319, 0.315, 0.292, 0.264
+        - 0.348
+      * - ss_cold
+        - 0.533, 0.324, 0.392, 0.409, 0.340
+        - 0.249, 0.495, 0.340, 0.398
+        - 0.284
+      * - ff_hot
+        - 0.285, 0.460, 0.296, 0.395, 0.414
+        - 0.560, 0.303, 0.288, 0.310
+        - 0.243
+
+   The mean over nine seeds is 0.357 LSB at tt, 0.387 at ss_cold and 0.368 at ff_hot. Two parts add. With noise off, a rough part of 0.1 to 0.15 LSB from code to code, with 8, 16 and 32 cycles a period in release phase, comes from bottom-plate nets out of ratio: b0 is 0.57 fF over its share, its line running down the whole centre column, and b2 0.54 fF, its trim at the kit's minimum of 1.14 um; a 10-LSB shift cannot see bit 0's pattern, which is even, so only the circuit can remove it. The spread between seeds is the estimator's smooth part of degree 6: with its coefficients taken from the quiet fit of the same ramps, the noisy errors fall to 0.20 to 0.33 LSB. Each crossing carries about 0.07 LSB of noise at tt, the fit's smooth part amplifies it by about 1.6, and its bow then has a spread of 0.12 to 0.15 LSB. That is a floor of the dual-ramp fit at 32 samples per code, a 10-LSB shift and 143 to 185 uV of noise in all (the comparator's 135, 121 and 175 uV at tt, ss_cold and ff_hot and the plates' 49, 45 and 58 uV). An estimator run on synthetic histograms with this noise and no systematic error, made during this analysis and not kept as a test, gave a mean of 0.31 LSB and a worst of 0.40 LSB over 30 seeds.
+
+   Three attempts, each measured over seeds 1 to 5 of the same corner's ramps and left out:
+
+   1. Nets balanced in the circuit: b0's tap moved to the array's bottom row and b1's line extended above its top unit in layout/cdac.tcl, and every trim raised to one ratio, with a new one on b4. The nets matched within 0.06 fF at tt, the array passed its sign-off and DNL read 0.241 LSB. Noise off, the error fell to 0.171, 0.252 and 0.230 LSB; over seeds 1 to 5 it was 0.515, 0.417 and 0.535 LSB, and 0.284, 0.331 and 0.373 LSB on average over 13 seeds. Seed 5 at ff_hot gave 0.535 LSB, so selftest_error would fail there, and the ff_hot figure over seeds rose from 0.460 to 0.535 LSB, more than a tenth.
+   2. The estimator's harmonics and degree: two or three harmonics in place of four, and degrees 4, 5, 7 and 8, on the histograms of the nominal runs. None gained at every corner: two harmonics gave 0.426, 0.493 and 0.458 LSB over seeds 1 to 5 but 0.253 LSB with noise off at ff_hot, over its 0.25, and 0.346 LSB on seed 5 at tt, which loses the stretch row there; degree 4 gave about 0.30 LSB with noise off at ff_hot.
+   3. The estimator's weighting and start: the fit weighted by crossing density, the first line drawn over 8 or 12 crossings in place of 4, and the lift's guard at 0.02 or 0.03 in place of 0.01, on the nominal histograms of seeds 1 to 9 (estimator alone, 2026-12-24). Over seeds 1 to 5 the weighted fit gave 0.559, 0.515 and 0.468 LSB, the first line over 8 crossings 0.534, 0.537 and 0.448 LSB (and 0.589 LSB at ff_hot over seeds 6 to 9), over 12 crossings 0.539, 0.544 and 0.449 LSB, and the guards 0.596, 0.581 and 0.583 LSB and 0.638, 0.602 and 0.629 LSB, against the design's 0.547, 0.533 and 0.460 LSB.
+
+   The row stays open with the design's figures. The way left is a quieter comparator: at the plan's 120 uV the spread of the fit falls with the noise, but the fourth attempt on the comparator (above) broke the DAC settling at ss_cold.

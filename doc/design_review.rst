@@ -182,3 +182,8 @@ The plan was reviewed by reading and hand calculation before any design work, a 
      - minor
      - Condition narrowed, excess stated, 32 written.
      - Not covered in operation.
+   * - G2
+     - Self-test estimate judged on one noise seed; seeds 1 to 5 reach 0.547 LSB at tt and 0.533 at ss_cold.
+     - minor
+     - Row selftest_seeds added; three attempts left out.
+     - Open, in signoff/pending.

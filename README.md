@@ -42,6 +42,7 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 | shift.spread_lsb (shift_spread) | at most 0.2 LSB | ff_hot, tt, ss_cold | 0.0009, 0.0003, 0.0002 LSB | CI | schematic, extracted array |
 | shift.mean_lsb (project row shift_mean) | 9.5 to 10.5 LSB | ss_cold, ff_hot, tt | 10.03, 10.02, 10.01 LSB | CI | schematic, extracted array |
 | selftest.inl_err_lsb (selftest_error, stretch row selftest_error_stretch) | at most 0.5 LSB (stretch 0.3) | ff_hot, ss_cold, tt | 0.414, 0.340, 0.256 LSB (stretch met at tt) | CI | model, parameters of schematic blocks and extracted array |
+| selftest.seeds_err_lsb (project row selftest_seeds) | at most 0.5 LSB | tt, ss_cold, ff_hot | 0.547, 0.533, 0.460 LSB (seeds 1, 1 and 2), not met at tt and ss_cold | CI | model over noise seeds 1 to 5, same ramps |
 | selftest.quiet_err_lsb (project row quiet_error) | at most 0.25 LSB | tt, ss_cold, ff_hot | 0.348, 0.284, 0.243 LSB, not met at tt and ss_cold | CI | model with the comparator's and the plates' noise off, same ramps and seed |
 | selftest.shape_rms_lsb, shape_bin_lsb, shape_near_lsb (no row) | none | tt, ss_cold, ff_hot | 0.093, 0.077, 0.089 LSB rms; 0.063, 0.044, 0.057 LSB; 0.023, 0.009, 0.030 LSB | CI | model samples with noise off against the estimator's shapes |
 | selftest.shift_lsb beside array_shift_lsb (no row) | none | tt, ss_cold, ff_hot | 10.03 against 10.02, 10.03 against 10.02, 10.03 against 10.03 LSB | CI | estimator and model |
@@ -65,7 +66,7 @@ The stress row's bench holds the comparator in reset. With the comparator firing
 
 All four planted faults are caught in CI: shift_driver_grounded by shift_mean, restore_without_floor (the restore without its floor of 10) by logic_bench, drivers_crossed (the drivers of bits 5 and 6 on each other's nets in the dacdrv schematic) by dnl, and unit_on_neighbour_bus by lvs in signoff/cdac.toml.
 
-The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught by lvs, and the locked row array_dnl at every corner. The chramp configuration ends SIGNOFF OPEN: quiet_error, ramp_phase and track_pattern are not met. Each stands in signoff/pending with its reason, beside the design items that are not done, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
+The cdac configuration ends SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught by lvs, and the locked row array_dnl at every corner. The chramp configuration ends SIGNOFF OPEN: selftest_seeds, quiet_error, ramp_phase and track_pattern are not met. Each stands in signoff/pending with its reason, beside the design items that are not done, and CI prints that list after `signoff run`. The crossings of the ranges (`make crossings`) are recorded in doc/crossings.rst.
 
 The self-test's model cases (`make selftest-cases CORNER=...`, run through `signoff sim` at tt, ss_cold and ff_hot on commit f3a6df1, 2026-12-24) each run the self-test with the model's noise on and off, and each must hold 0.5 LSB. Figures are the estimator's error in LSB, noise on / off, from the model with its parameters from block runs of the schematic blocks and the extracted array at that corner:
 
@@ -77,9 +78,9 @@ The self-test's model cases (`make selftest-cases CORNER=...`, run through `sign
 | comparator offset -3 sigma (-3 mV) | 0.301 / 0.257 | 0.326 / 0.282 | 0.562 / 0.313 | R6, F4: must hold 0.5 LSB |
 | shift drifting by 0.2 LSB over the range | 2.646 / 2.826 | 2.656 / 2.674 | 2.672 / 2.832 | R2: must fail 0.5 LSB, fails |
 
-Four of the 24 runs miss, and the cases stand in signoff/pending with their cause (doc/design_notes.rst, the self-test's attempt 7, which also gives the figures of the estimator before it on the same histograms: 0.870 LSB at worst). The three corners ran side by side and took about 20 minutes of wall time. Releases less than 100 ns before a sampling instant are judged inside every run by selftest.shape_near_lsb rather than as a case of their own.
+Four of the 24 runs miss, and the cases stand in signoff/pending with their cause (doc/design_notes.rst, the self-test's attempt 7, which also gives the figures of the estimator before it on the same histograms: 0.870 LSB at worst). The three corners ran side by side and took about 20 minutes of wall time. Releases less than 100 ns before a sampling instant are judged inside every run by selftest.shape_near_lsb rather than as a case of their own. The bench now also runs each case at noise seeds 1 to 5 and prints its largest error as seeds_err_lsb; the cases were not run again after that change, so those figures were not taken.
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 250 s (135 s of parameter runs, the rest the model in Icarus), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run there passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3; the whole of CI on a clean clone took 65.3 minutes of wall time there. The whole of CI on a clean clone of commit f3a6df1 took 41.7 minutes of wall time on 2026-12-24 on 8 cores (31.8 minutes in the chramp spec check, 5.8 minutes in its faults, 3.6 minutes of pytest), green, with 265 tests passed and 6 listed misses. That is over the 30 minutes aimed at; no bench was cut to reach it.
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 490 s (sim, tt, 2026-12-24: its parameter runs, then the model's seven runs side by side in about 7 s of wall time, compiled by Verilator, where Icarus took about 340 s a run, and six estimates in about 40 s), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run there passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3; the whole of CI on a clean clone took 65.3 minutes of wall time there. The whole of CI on a clean clone of commit f3a6df1 took 41.7 minutes of wall time on 2026-12-24 on 8 cores (31.8 minutes in the chramp spec check, 5.8 minutes in its faults, 3.6 minutes of pytest), green, with 265 tests passed and 6 listed misses. That is over the 30 minutes aimed at; no bench was cut to reach it.
 
 ## Unit array
 
