@@ -136,7 +136,7 @@ The wiring from the buses to the drivers and the sampler, and from the top plate
 The project needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice 45 with its d_cosim code model, xschem, Icarus Verilog, Verilator with a C++ compiler (the model's image), Yosys, OpenROAD-flow-scripts under $FLOW_HOME, Magic and netgen, Python 3 with pytest and numpy, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 - `make run` is the main job, and takes about 6 minutes on one core. It builds the netlists, the logic's Icarus image, the model, the gate netlist and the unit array. The convert bench then converts the four DC test inputs twice each with the whole circuit at typical, makes the model's parameter runs at that corner and converts the same inputs with the model. A line is printed as each of these stages starts. The logs stay in build/signoff/run, and the closing table gives each input with its transistor codes, the model's codes (from model_dc.log) and the designed code, followed by the figures. It fails when a row of the convert bench fails, when the run left no codes, and when the model's codes are missing, garbled or at other inputs.
-- `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest. `.ci/run` installs what it uses and calls it.
+- `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest beside the sign-off, printing its output last. `.ci/run` installs what it uses and calls it.
 - `make layout` draws the unit array, and `make layout-png` renews its picture through KLayout.
 - `make crossings` runs the decision, shift, ramp_block and convert benches at the crossings of the ranges (benches/crossings.toml) outside CI and writes doc/crossings.rst.
 - `make flow` runs sar_ctrl through the kit's OpenROAD flow in build/flow and prints the detailed-route violations and the worst slack at the slow and fast corners.
