@@ -153,7 +153,7 @@ The method of *BIST and Production Testing of ADCs Using Imprecise Stimulus* (se
 Results
 -------
 
-The figures come from the `signoff run` of `make test` on a clean clone of commit f3a6df1 on 2026-12-24 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
+The figures come from the `signoff run` of `make test` on a clean clone of commit 94f7640 on 2026-12-24 (CI), with the unit array as its extracted layout and the other blocks as schematics. Model figures use parameters from block runs of those netlists at the same corner and sample. Rows with samples ran 5 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1

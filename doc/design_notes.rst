@@ -214,6 +214,9 @@ Comparator noise over its 120 uV budget (open)
 Sampler devices over 1.65 V as a track opens
    With the ramp's peak clamped, the stress bench at ff_hot gave 1.658 V at 105 C and 1.664 V at 0 C, both in the first half nanosecond of a track. The termination unit's plate switch Mswbt, 0.15 um like the small groups' switches, could not pull vbt up from its restored ground as fast as vs rose towards the ramp at its clamp, so the boosted gate stood 1.66 V above vbt. The bootstrap capacitor's bottom plate bb floats between its pull-down letting go and Ms closing, and while Mp charges the gate from the top plate it dips about 0.36 V below ground. The transmission gate of Mx and Mi carries that dip to x, so the pull-ups Mxp[1] and Mxp[0] saw VDD plus 0.34 V from drain to source (1.664 V and 1.653 V). Mswbt is now 0.3 um in two fingers, whose shared drain keeps vbt's junction near that of 0.15 um. Mp[1] is 0.5 um, which slows the input switches' gate by 30 to 60 ps and cuts bb[1]'s dip to 0.31 V. Mx[0] and Mi[0] are weak (0.15 um by 0.26 um), so x[0] follows bb[0] only to -0.29 V; with the other two changes alone Mxp[0] still saw 1.654 V at 0 C. The stress bench now gives 1.616 V at 0 C (Mi[0], gate to source, with the ramp at its clamp) and 1.580 V at 105 C (the shift driver's PMOS, gate to drain) (signoff sim, schematic blocks with the extracted array, 2026-12-23). The wider Mswbt adds 0.2 fF to the termination net in the track_charge bench and 0.07 fF in the model's ac probes, so at tt track_pattern goes from 11.15 to 11.19 fF and the model's own figure from 0.65 to 0.72 fF. The ramp bench at tt is otherwise unchanged, with ramp_phase at 0.463 LSB against 0.466 LSB. The convert bench gives 1 LSB of abs_err and model_diff at tt, ss_cold and ff_hot, and inner_err of 0.5, 0.5 and 1 LSB, on the nominal runs.
 
+CI past its two hours
+   With the selftest bench's nominal case at five noise seeds, each corner ran six self-test runs of the model in Icarus, about 340 s each on an idle core and two to three times that with every core busy, and CI did not finish within its two hours. The model's image is now compiled by Verilator, and a self-test run takes 7 s (tt, 2063 ramps, 2026-12-24). Compiled as it stood, the sine runs differed from Icarus's by a code in a quarter of their samples: Verilator 5.046 ran the bench's block sensitive to clk's level like a combinational one and truncated $realtime * x to whole nanoseconds. The sine input is now set on clk's edges from $realtime read into a variable, dc, sine, transitions and self-test runs at tt match Icarus line for line, and a test holds short runs of three modes to Icarus's output.
+
 Estimate over noise realisations (open)
    The selftest bench drew one realisation of the model's noise, seed 5, on which selftest_error held at every corner. A chip sees an arbitrary one, so the bench now runs the nominal case at noise seeds 1 to 5 on one set of parameter runs, and the project row selftest_seeds holds the largest error to 0.5 LSB. Errors in LSB, selftest bench (signoff sim of commit b482fc2, 2026-12-24, model with parameters of schematic blocks and the extracted array; seeds 6 to 9 by hand on the same ramps):
 

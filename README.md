@@ -26,7 +26,7 @@ The designed transfer is D = clamp(floor(1032 Vin / VREF) - 8 - 10 shift_en, 0, 
 
 ## Results
 
-"CI" is the `signoff run` of `make test` on a clean clone of commit f3a6df1 on 2026-12-24 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22, 23 or 24. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
+"CI" is the `signoff run` of `make test` on a clean clone of commit 94f7640 on 2026-12-24 (signoff/chramp.toml and signoff/cdac.toml), and "sim" is `signoff sim signoff/chramp.toml BENCH --corner CORNER` on 2026-12-22, 23 or 24. The unit array is the extracted layout in every run, and the other blocks are schematics. The model's figures come from the real-number model with its parameters from block runs of those netlists at the same corner and sample, made inside the bench. Worst corner first where a row runs at several, and rows with samples run 5 fixed-seed mismatch samples.
 
 | figure (row) | limit | corner | result | run | source |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The self-test's model cases (`make selftest-cases CORNER=...`, run through `sign
 
 Four of the 24 runs miss, and the cases stand in signoff/pending with their cause (doc/design_notes.rst, the self-test's attempt 7, which also gives the figures of the estimator before it on the same histograms: 0.870 LSB at worst). The three corners ran side by side and took about 20 minutes of wall time. Releases less than 100 ns before a sampling instant are judged inside every run by selftest.shape_near_lsb rather than as a case of their own. The bench now also runs each case at noise seeds 1 to 5 and prints its largest error as seeds_err_lsb; the cases were not run again after that change, so those figures were not taken.
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 490 s (sim, tt, 2026-12-24: its parameter runs, then the model's seven runs side by side in about 7 s of wall time, compiled by Verilator, where Icarus took about 340 s a run, and six estimates in about 40 s), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run there passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3; the whole of CI on a clean clone took 65.3 minutes of wall time there. The whole of CI on a clean clone of commit f3a6df1 took 41.7 minutes of wall time on 2026-12-24 on 8 cores (31.8 minutes in the chramp spec check, 5.8 minutes in its faults, 3.6 minutes of pytest), green, with 265 tests passed and 6 listed misses. That is over the 30 minutes aimed at; no bench was cut to reach it.
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 490 s (sim, tt, 2026-12-24: its parameter runs, then the model's seven runs side by side in about 7 s of wall time, compiled by Verilator, where Icarus took about 340 s a run, and six estimates in about 40 s), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run there passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3; the whole of CI on a clean clone took 65.3 minutes of wall time there. The whole of CI on a clean clone of commit 94f7640 took 87.1 minutes of wall time on 2026-12-24 on 8 cores (70.7 minutes in the chramp spec check, 10.7 in its faults and 4.9 of pytest after them), green, with 266 tests passed and 6 listed misses. That is far over the 30 minutes aimed at; no bench was cut to reach it. With every slot busy, each run there took 2.5 to 3 times its time above (convert 10 to 13 minutes a run, ramp 23 to 25, supply 26), and the spec check was bound by its total work, about 545 minutes of runs in 8 slots, of which the convert bench's 18 runs held 232. The run before it, with the self-test's model in Icarus at five noise seeds, did not finish within CI's two hours; the model is now compiled by Verilator, and pytest now runs beside the sign-off.
 
 ## Unit array
 
