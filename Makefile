@@ -82,14 +82,7 @@ run:
 	@echo "run: table of codes from $(RUN_LOG)"
 	@SIGNOFF_DIR=$(RUN_LOG) python3 benches/figures.py table
 
-# pytest runs beside the sign-off, whose last long runs leave cores idle, and its output
-# is printed after the sign-off's
-test: all
-	@python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	$(MAKE) --no-print-directory signoff; status=$$?; \
-	wait $$tests; tested=$$?; \
-	echo "python3 -m pytest -q tests"; cat build/pytest.log; \
-	test $$status -eq 0 -a $$tested -eq 0
+test: all signoff pytest
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -80,7 +80,7 @@ The self-test's model cases (`make selftest-cases CORNER=...`, run through `sign
 
 Four of the 24 runs miss, and the cases stand in signoff/pending with their cause (doc/design_notes.rst, the self-test's attempt 7, which also gives the figures of the estimator before it on the same histograms: 0.870 LSB at worst). The three corners ran side by side and took about 20 minutes of wall time. Releases less than 100 ns before a sampling instant are judged inside every run by selftest.shape_near_lsb rather than as a case of their own. The bench now also runs each case at noise seeds 1 to 5 and prints its largest error as seeds_err_lsb; the cases were not run again after that change, so those figures were not taken.
 
-CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 490 s (sim, tt, 2026-12-24: its parameter runs, then the model's seven runs side by side in about 7 s of wall time, compiled by Verilator, where Icarus took about 340 s a run, and six estimates in about 40 s), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run there passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3; the whole of CI on a clean clone took 65.3 minutes of wall time there. The whole of CI on a clean clone of commit 94f7640 took 87.1 minutes of wall time on 2026-12-24 on 8 cores (70.7 minutes in the chramp spec check, 10.7 in its faults and 4.9 of pytest after them), green, with 266 tests passed and 6 listed misses. That is far over the 30 minutes aimed at; no bench was cut to reach it. With every slot busy, each run there took 2.5 to 3 times its time above (convert 10 to 13 minutes a run, ramp 23 to 25, supply 26), and the spec check was bound by its total work, about 545 minutes of runs in 8 slots, of which the convert bench's 18 runs held 232. The run before it, with the self-test's model in Icarus at five noise seeds, did not finish within CI's two hours; the model is now compiled by Verilator, and pytest now runs beside the sign-off.
+CPU time of one run on one thread (sim, 2026-12-22 and 23): convert about 220 s (about 250 s on the nominal runs, which add the model and its parameter runs), decision 60 s for each temperature, shift 130 s, ramp 330 s, supply 383 s, stress 33 s, linearity about 30 s, selftest about 490 s (sim, tt, 2026-12-24: its parameter runs, then the model's seven runs side by side in about 7 s of wall time, compiled by Verilator, where Icarus took about 340 s a run, and six estimates in about 40 s), sndr about 25 s, logic 2 s, flow 259 s on two threads (179 s of wall time), offset 75 s, weights 5 s, ramp_block 3 s, and the ramp pair 1317 s (two runs side by side). The array takes 0.5 s to draw, 1.4 s to extract, 7 to 14 s for DRC and 1 s for LVS. The track_charge bench takes about 225 s (80 s of ac probes and 145 s of single-bit frames) and settling about 50 s (sim, 2026-12-23). The whole of CI on a clean clone of commit bb3e4db took 26.9 minutes of wall time and 172 minutes of CPU time on 8 cores on 2026-12-23, of which the faults took 4.5 minutes. On the machine of 2026-12-23's second session the same benches took about 1.4 to 2 times as long (settling 72 s, convert about 400 s a run), and a full run there passed the time-outs of the ramp, supply and flow runs, so signoff/chramp.toml sets patience = 3; the whole of CI on a clean clone took 65.3 minutes of wall time there. The whole of CI on a clean clone of commit 94f7640 took 87.1 minutes of wall time on 2026-12-24 on 8 cores (70.7 minutes in the chramp spec check, 10.7 in its faults and 4.9 of pytest after them), green, with 266 tests passed and 6 listed misses. That is far over the 30 minutes aimed at; no bench was cut to reach it. With every slot busy, each run there took 2.5 to 3 times its time above (convert 10 to 13 minutes a run, ramp 23 to 25, supply 26), and the spec check was bound by its total work, about 545 minutes of runs in 8 slots, of which the convert bench's 18 runs held 232. The run before it, with the self-test's model in Icarus at five noise seeds, did not finish within CI's two hours; the model is now compiled by Verilator.
 
 ## Unit array
 
@@ -136,7 +136,7 @@ The wiring from the buses to the drivers and the sampler, and from the top plate
 The project needs the kit under $PDK_ROOT (ihp-sg13g2), ngspice 45 with its d_cosim code model, xschem, Icarus Verilog, Verilator with a C++ compiler (the model's image), Yosys, OpenROAD-flow-scripts under $FLOW_HOME, Magic and netgen, Python 3 with pytest and numpy, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 - `make run` is the main job, and takes about 6 minutes on one core. It builds the netlists, the logic's Icarus image, the model, the gate netlist and the unit array. The convert bench then converts the four DC test inputs twice each with the whole circuit at typical, makes the model's parameter runs at that corner and converts the same inputs with the model. A line is printed as each of these stages starts. The logs stay in build/signoff/run, and the closing table gives each input with its transistor codes, the model's codes (from model_dc.log) and the designed code, followed by the figures. It fails when a row of the convert bench fails, when the run left no codes, and when the model's codes are missing, garbled or at other inputs.
-- `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest beside the sign-off, printing its output last. `.ci/run` installs what it uses and calls it.
+- `make test` is the test command: it builds everything from source, runs `signoff run` on every configuration in signoff/, prints signoff/pending, and runs pytest. `.ci/run` installs what it uses and calls it.
 - `make layout` draws the unit array, and `make layout-png` renews its picture through KLayout.
 - `make crossings` runs the decision, shift, ramp_block and convert benches at the crossings of the ranges (benches/crossings.toml) outside CI and writes doc/crossings.rst.
 - `make flow` runs sar_ctrl through the kit's OpenROAD flow in build/flow and prints the detailed-route violations and the worst slack at the slow and fast corners.
