@@ -1,6 +1,6 @@
 import math
-import subprocess
 import os
+import subprocess
 import sys
 
 import numpy
@@ -125,17 +125,14 @@ def test_the_verilator_image_prints_what_icarus_prints(tmp_path):
     params = tmp_path / "model.params"
     params.write_text("vref 0.8\nnoise 2e-4\nsample_noise 5e-5\noffset 1e-4\n")
     (tmp_path / "inputs.txt").write_text("0.02\n0.28\n0.52\n0.76\n")
-    runs = [["+mode=dc", "+inputs=%s" % (tmp_path / "inputs.txt"), "+seed=11"],
-            ["+mode=sine", "+samples=200", "+sine_hz=498535.15625", "+amplitude=0.384", "+mid=0.4",
-             "+seed=7"],
-            ["+mode=selftest", "+ramps=11", "+p=3", "+drift=1e-4", "+seed=3", "+samples"]]
-    for extra in runs:
-        args = ["+params=%s" % params] + extra
-        icarus = subprocess.run(["vvp", "-n", str(image)] + args, cwd=tmp_path, capture_output=True,
-                                text=True, check=True).stdout.splitlines()
-        verilator = subprocess.run([os.path.join(ROOT, model.MODEL), "+verilator+quiet"] + args, cwd=tmp_path,
-                                   capture_output=True, text=True, check=True).stdout.splitlines()
+    runs = [("dc", ["+inputs=%s" % (tmp_path / "inputs.txt"), "+seed=11"]),
+            ("sine", ["+samples=200", "+sine_hz=498535.15625", "+amplitude=0.384", "+mid=0.4", "+seed=7"]),
+            ("selftest", ["+ramps=11", "+p=3", "+drift=1e-4", "+seed=3", "+samples"])]
+    for mode, extra in runs:
+        icarus = subprocess.run(["vvp", "-n", str(image), "+mode=%s" % mode, "+params=%s" % params] + extra,
+                                cwd=tmp_path, capture_output=True, text=True, check=True).stdout.splitlines()
+        verilator = model.run(str(params), mode, str(tmp_path), extra, root=ROOT).splitlines()
         verilator = [line for line in verilator if not line.startswith("- ")]
         assert any(line.startswith("model_done") for line in icarus)
         assert len(icarus) > 8
-        assert verilator == icarus, extra[0]
+        assert verilator == icarus, mode
